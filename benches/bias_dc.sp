@@ -1,11 +1,7 @@
 * bias_gen operating point, headroom and VBR tracking
 
-* typical corner for a run by hand
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../netlist/bias_gen.spice
-.include ../netlist/ripple_amp.spice
+.include netlist/bias_gen.spice
+.include netlist/ripple_amp.spice
 .param vdd=1.2
 .csparam vdd={vdd}
 
@@ -17,7 +13,7 @@ vref ibias_src ibias 0
 * keeps the open IBIAS pin solvable when iref is 0
 rleak ibias 0 1g
 
-XBIAS vin_gen 0 ibias nbias pbias ncas pcas vbr bias_ok bias_gen
+XBIAS vin_gen 0 ibias nbias pbias ncas pcas vbr bias_ok cascode cascode bias_gen
 
 * VBR load as in rapsrc
 XRIPPLE vin 0 vbr nbias pcas inj ripple_amp

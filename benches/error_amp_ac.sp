@@ -25,7 +25,8 @@ Vbuf vbuf 0 0.3
 Erange range 0 vin 0 {range_high}
 
 * regulator
-XAMP vin 0 vbuf in_fb drive_gate vout range vin pbias nbias ncas pcas error_amp
+XAMP vin 0 vbuf in_fb drive_gate vout range vin pbias nbias ncas pcas
++ boost_in boost_in boost_out boost_out error_amp
 XPASS vin 0 in_gate vout range nbias pass_device
 XDIV vout drive_fb 0 divider
 Rload vout 0 {0.9/iload}

@@ -1,5 +1,6 @@
 * rapsrc bench fixture
-* VIN from node sup through 0.5 Ohm, IBIAS through a kit PMOS mirror on VIN, VREF through 10 kOhm
+* VIN from node sup through 0.5 Ohm, IBIAS through a kit PMOS mirror on VIN, VREF through 10 kOhm,
+* RANGE_HIGH through 1 kOhm
 
 .param range_high=1 cload=2e-10 ibias_delay=0 vref_delay=0
 
@@ -13,6 +14,8 @@ XMCOPY ibias bias_ref vin vin sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 Vref ref_source 0 pwl(0 {vref_delay > 0 ? 0 : 0.3} {vref_delay+1n} {vref_delay > 0 ? 0 : 0.3} {vref_delay+101n} 0.3)
 Rref ref_source vref 10k
 
-Erange range 0 vin 0 {range_high}
+* RANGE_HIGH at the VIN or VSS level through the 1 kOhm of a driver
+Erange range_drive 0 vin 0 {range_high}
+Rrange range_drive range 1k
 
 Cload vout 0 {cload}

@@ -9,10 +9,10 @@ Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range rapsrc
 
 .control
-save v(vout) v(vin) v(xdut.xcore.vbuf) v(xdut.gate)
+save v(vout) v(vin) v(xdut.vbuf) v(xdut.gate)
 ac dec 20 1 100meg
 let psr = db(v(vout) / v(vin))
-let buffer = v(xdut.xcore.vbuf) / v(vin)
+let buffer = v(xdut.vbuf) / v(vin)
 meas ac psr_1mhz find psr at=1meg
 meas ac psr_dc find psr at=1
 let buffer_sign = real(buffer[0]) / abs(real(buffer[0]))
@@ -28,7 +28,7 @@ echo "vbuf_dc_db = $&buffer_dc_db"
 alter vsup acmag=0
 alter vref acmag=1
 ac lin 1 1 1
-let through = v(vout) / v(xdut.xcore.vbuf)
+let through = v(vout) / v(xdut.vbuf)
 let through_sign = real(through) / abs(real(through))
 echo "vout_over_vbuf_sign = $&through_sign"
 .endc

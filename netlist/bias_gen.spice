@@ -1,5 +1,5 @@
 * bias_gen
-.subckt bias_gen VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR BIAS_OK
+.subckt bias_gen VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR BIAS_OK CASCODE_DRIVE CASCODE_GATE
 
 * reference diode
 * 2.5 uA/um at L 2u, gm/ID 10.5 (between 2.79 uA/um at 10 and 1.75 at 12)
@@ -31,15 +31,12 @@ XPBR VBR VBR VIN VIN sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * regulated cascode sink
 * A plain NCAS cascode let VIN - VBR move 2 to 5 mV/V, so XNBA holds the sink's drain
-* at its own VGS and drives the cascode gate.
-XNBC VBR NBGATE NBMID VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* at its own VGS and drives the cascode gate. The loop is closed outside the cell
+* (CASCODE_DRIVE to CASCODE_GATE), so a testbench can open it.
+XNBC VBR CASCODE_GATE NBMID VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNBR NBMID NBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
-XNBA NBGATE NBMID VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPBA NBGATE PBIAS VIN VIN sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* tracking corner
-* 0.46 pF against 34 uS of diode gm puts the corner near 11 MHz
-XCBR VBR VSS cap_cmim w=17.45u l=17.45u
+XNBA CASCODE_DRIVE NBMID VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBA CASCODE_DRIVE PBIAS VIN VIN sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIAS_OK
 * NBIAS copy of 1.25 uA, cascoded by NCAS so it also waits for the cascode loop,

@@ -1,5 +1,6 @@
 * error_amp
 .subckt error_amp VIN VSS VBUF FB GATE VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS
++ BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE
 
 * NCAS stays unconnected because both NMOS cascodes are driven by their own boosters.
 
@@ -40,8 +41,8 @@ XTC VSS TAIL_ON VSS VSS sg13_lv_nmos w=10u l=15u ng=2 as=3.4p ad=1.9p ps=21.36u 
 * nmos cascodes
 * 20 uA, 0.31 uA/um at L 0.5u, past the gm/ID 20 column (1.27 uA/um): the width buys
 * gm for the pole gm/Cc of the inner loop, the boosters supply the output resistance
-XC1 MIRROR BOOST_IN FOLD_IN VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XC2 GATE BOOST_OUT FOLD_OUT VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+XC1 MIRROR BOOST_IN_GATE FOLD_IN VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+XC2 GATE BOOST_OUT_GATE FOLD_OUT VSS sg13_lv_nmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * pmos cascode mirror
 * sources gm/ID 13 at L 2u, 0.31 uA/um, so they stay saturated on the 0.2 V that PCAS leaves
@@ -54,6 +55,8 @@ XLC2 GATE PCAS LOAD_OUT VIN sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p 
 * cascode boosters
 * Each fold node drives a PMOS follower into an NMOS common-source stage that sets its
 * cascode gate. Both sides are identical, so FOLD_IN and FOLD_OUT match without a reference.
+* Each booster output reaches its cascode gate through the level above (BOOST_*_DRIVE to
+* BOOST_*_GATE), so a testbench can open the loop.
 * followers, 0.6 uA from PBIAS, beyond gm/ID 20 at L 1u (0.19 uA/um), bulk on source
 * so the level shift does not move with VIN
 XFS1 SHIFT_IN PBIAS VIN VIN sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -62,13 +65,13 @@ XF1 VSS FOLD_IN SHIFT_IN SHIFT_IN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p 
 XF2 VSS FOLD_OUT SHIFT_OUT SHIFT_OUT sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * The amplifiers are long and narrow for VGS rather than gm: 1.25 uA at W/L 0.55u/8u puts
 * the fold nodes at 0.19 V (tt), 0.17 V (ss 0 C) and 0.28 V (105 C).
-XBL1 BOOST_IN PBIAS VIN VIN sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBL2 BOOST_OUT PBIAS VIN VIN sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB1 BOOST_IN SHIFT_IN VSS VSS sg13_lv_nmos w=0.55u l=8u as=0.187p ad=0.187p ps=1.78u pd=1.78u
-XB2 BOOST_OUT SHIFT_OUT VSS VSS sg13_lv_nmos w=0.55u l=8u as=0.187p ad=0.187p ps=1.78u pd=1.78u
+XBL1 BOOST_IN_DRIVE PBIAS VIN VIN sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBL2 BOOST_OUT_DRIVE PBIAS VIN VIN sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB1 BOOST_IN_DRIVE SHIFT_IN VSS VSS sg13_lv_nmos w=0.55u l=8u as=0.187p ad=0.187p ps=1.78u pd=1.78u
+XB2 BOOST_OUT_DRIVE SHIFT_OUT VSS VSS sg13_lv_nmos w=0.55u l=8u as=0.187p ad=0.187p ps=1.78u pd=1.78u
 * 1.9 pF each keeps the booster loops well below the pole gm/Cc at FOLD_OUT
-XBC1 BOOST_IN VSS cap_cmim w=36u l=36u
-XBC2 BOOST_OUT VSS cap_cmim w=36u l=36u
+XBC1 BOOST_IN_DRIVE VSS cap_cmim w=36u l=36u
+XBC2 BOOST_OUT_DRIVE VSS cap_cmim w=36u l=36u
 
 * compensation
 * 5.8 pF

@@ -1,13 +1,15 @@
 * rapsrc top level
 
-* regulator with its three loop nets opened
-* rapsrc ties each pair; the loop and PSR benches open one pair at a time
+* regulator with its loop nets opened
+* rapsrc ties each pair; the benches open one pair at a time
 .subckt rapsrc_open VIN VSS VOUT VREF IBIAS RANGE_HIGH FB_DIV FB_EA GATE_EA GATE_PASS VBR_GEN VBR_AMP
++ VBUF BUF_FB CASCODE_DRIVE CASCODE_GATE BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE
 
-XBIAS VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR_GEN BIAS_OK bias_gen
+XBIAS VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR_GEN BIAS_OK CASCODE_DRIVE CASCODE_GATE bias_gen
 XRIPPLE VIN VSS VBR_AMP NBIAS PCAS INJ ripple_amp
-XBUF VIN VSS VREF INJ VBUF PBIAS refbuf
-XEA VIN VSS VBUF FB_EA GATE_EA VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS error_amp
+XBUF VIN VSS VREF INJ VBUF BUF_FB PBIAS refbuf
+XEA VIN VSS VBUF FB_EA GATE_EA VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS
++ BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE error_amp
 XPASS VIN_PASS VSS GATE_SEG VOUT_PASS RANGE_HIGH NBIAS pass_device
 XDIV VOUT FB_DIV VSS divider
 
@@ -34,5 +36,6 @@ XCPC PCAS VSS cparasitic c=15f
 .ends rapsrc_open
 
 .subckt rapsrc VIN VSS VOUT VREF IBIAS RANGE_HIGH
-XCORE VIN VSS VOUT VREF IBIAS RANGE_HIGH FB FB GATE GATE VBR VBR rapsrc_open
+XCORE VIN VSS VOUT VREF IBIAS RANGE_HIGH FB FB GATE GATE VBR VBR
++ VBUF VBUF CASCODE CASCODE BOOST_IN BOOST_IN BOOST_OUT BOOST_OUT rapsrc_open
 .ends rapsrc

@@ -1,5 +1,5 @@
 * refbuf
-.subckt refbuf VIN VSS VREF INJ VBUF PBIAS
+.subckt refbuf VIN VSS VREF INJ VBUF FB PBIAS
 
 * tail
 * 16u from PBIAS at 0.625 uA/um, 10 uA (gm/ID 10 at L 2u, 0.66 uA/um)
@@ -41,10 +41,5 @@ XRB2 VPC VSS VSS rppd w=0.5u l=140u b=0
 * output
 * 200 fF sets the dominant pole, so the margin holds for 30 to 150 fF of load
 XCL VBUF VSS cap_cmim w=11.55u l=11.55u
-
-* loop test point
-* About 0.6 kOhm between the output and the feedback gate. The buffer_loop testbench puts its
-* Tian probe across it to break the loop at the inverting input.
-XRT VBUF FB VSS rppd w=1u l=2u b=0
 
 .ends refbuf

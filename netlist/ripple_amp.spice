@@ -1,6 +1,10 @@
 * ripple_amp
 .subckt ripple_amp VIN VSS VBR NBIAS PCAS INJ
 
+* tracking corner of VBR
+* 0.46 pF against 34 uS of the generator's diode gm puts the corner near 11 MHz
+XCBR VBR VSS cap_cmim w=17.45u l=17.45u
+
 * ripple transconductor
 * VSG is VIN - VBR, about 0.47 V: 0.32 uA/um at L 2u (gm/ID 13), 1.9 uA and 25 uS,
 * sized with the return filter for the least residue at 1 MHz at tt and ss_hot (psr)

@@ -11,11 +11,20 @@ from pathlib import Path
 
 import numpy as np
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 LENGTHS_UM = [0.13, 0.28, 0.5, 1.0, 2.0, 4.0]
 WIDTH_UM = 10.0
 COLUMNS = ["ids", "gm", "gds", "cgg", "vth"]
 TARGETS = [6, 8, 10, 12, 14, 16, 18, 20]
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("gmid: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        sys.exit(f"gmid: {models} does not exist")
+    return models
 
 
 def deck(device, length_um, vds, corner, temp):
@@ -23,7 +32,7 @@ def deck(device, length_um, vds, corner, temp):
     instance = f"n.xm1.nsg13_lv_{device}"
     saves = " ".join(f"@{instance}[{c}]" for c in COLUMNS)
     return f"""* gm/ID sweep of sg13_lv_{device}
-.lib {KIT}/models/cornerMOSlv.lib mos_{corner}
+.lib {kit_models()}/cornerMOSlv.lib mos_{corner}
 .temp {temp}
 vd d 0 {sign * vds}
 vg g 0 0
@@ -41,7 +50,7 @@ def sweep(device, length_um, vds, corner, temp):
     with tempfile.TemporaryDirectory() as work:
         spiceinit = Path(work) / ".spiceinit"
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-            f"osdi {KIT}/osdi/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
+            f"osdi {kit_models().parent}/osdi/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
         (Path(work) / "sweep.sp").write_text(deck(device, length_um, vds, corner, temp))
         run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
         result = Path(work) / "sweep.txt"
