@@ -37,6 +37,8 @@ XNBC VBR CASCODE_GATE NBMID VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.
 XNBR NBMID NBIAS VSS VSS sg13_lv_nmos w=1.08u l=2u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u
 XNBA CASCODE_DRIVE NBMID VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPBA CASCODE_DRIVE PBIAS VIN VIN sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 0.2 pF of gate makes CASCODE_DRIVE the loop's dominant pole, near 8 MHz
+XCDC VSS CASCODE_DRIVE VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BIAS_OK
 * NBIAS copy of 1.25 uA, cascoded by NCAS so it also waits for the cascode loop,
