@@ -3,9 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/rapsrc.toml
 CORNER ?= tt
+CROSSINGS := sf fs ss_cold_hv ff_hot_lv sb_cold sb_hot fw_cold fw_hot
+CROSSING_BENCHES := bias_dc bias_start psr psr_quiet buffer_loop inner_loops loop regulation
 BENCHES := startup regulation psr loop load_step quiescent buffer_loop bias_start range_switch
 
-.PHONY: all main test unit signoff times pending gmid sim
+.PHONY: all main test unit signoff times pending gmid sim crossings
 
 all: main
 
@@ -40,3 +42,10 @@ gmid:
 # one bench at one corner while designing: make sim BENCH=psr CORNER=ss_hot
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings, once, outside CI
+crossings:
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings_all.toml $$bench --corner $$corner --samples 0 2>&1 | grep -E "^($$bench|row) "; \
+	done; done | tee build/crossings.txt
