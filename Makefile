@@ -1,15 +1,16 @@
 # rapsrc
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rapsrc.toml
 CORNER ?= tt
 BENCHES := startup regulation psr loop load_step quiescent buffer_loop bias_start range_switch
 
-.PHONY: all main test unit signoff times pending gmid sim
+.PHONY: all main test unit layout snapshot signoff times pending gmid sim
 
 all: main
 
-main:
+main: layout
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 	signoff sim $(CONFIG) psr --corner $(CORNER)
 
@@ -18,11 +19,19 @@ test: unit signoff times pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn cells, written to build/layout/
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+snapshot: layout
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/bias_gen.gds -rd png=doc/bias_gen.png
+
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # each bench's time at the typical corner
-times:
+times: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  start=$$(date +%s%N); \
@@ -38,5 +47,5 @@ gmid:
 	$(PYTHON) sizing/gmid.py --out build/gmid --corner $(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=psr CORNER=ss_hot
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+"""rapsrc core cells from the kit's PCells, one GDS per cell in build/layout/ (run with $PYTHON_EXE)."""
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build/layout"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "m1_pin": (8, 2), "m1_text": (8, 25),
+    "via1": (19, 0), "m2": (10, 0), "m2_pin": (10, 2), "m2_text": (10, 25),
+    "via2": (29, 0), "m3": (30, 0),
+}
+
+# wiring
+GRID = 0.005
+TRACK_PITCH = 0.42
+WIRE = 0.2
+STUB = 0.16
+GAP = 0.6
+RES_PITCH = 0.8
+RING = 0.6
+
+
+def read_netlist(cell):
+    """Device name -> (model, nodes, parameters) from netlist/CELL.spice."""
+    devices = {}
+    for line in (ROOT / f"netlist/{cell}.spice").read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=") for word in words[1:] if "=" in word)
+        devices[words[0]] = (nodes[-1], nodes[:-1], params)
+    return devices
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+class Sketch:
+    """A cell under construction, with the net of each channel track."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.tracks = {}
+        self.taps = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def device(self, pcell, params, x, y, rotation=0, anchor=None):
+        """Places a PCell with the lower left of its bbox (or of one layer's) at (x, y).
+
+        Returns a function that gives the placed bbox of a layer.
+        """
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        turned = db.DCplxTrans(1, rotation, False, 0, 0)
+        anchor_box = variant.dbbox(self.layout.layer(*LAYERS[anchor])) if anchor else variant.dbbox()
+        corner = anchor_box.transformed(turned).p1
+        trans = db.DCplxTrans(1, rotation, False, x - corner.x, y - corner.y)
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
+        return lambda name: variant.dbbox(self.layout.layer(*LAYERS[name])).transformed(trans)
+
+    def label(self, metal, net, x1, y1, x2, y2):
+        self.box(f"{metal}_pin", x1, y1, x2, y2)
+        text = db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}_text"])).insert(text)
+
+    # vias
+    def via1(self, x, y, m1=(0.21, 0.29)):
+        self.square("via1", x, y, 0.19)
+        self.box("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
+
+    def stack(self, x, y):
+        """Via1 and Via2 on one spot, for a terminal that drops on Metal3."""
+        self.via1(x, y, m1=(0.21, 0.44))
+        self.box("m2", x - WIRE / 2, y - 0.38, x + WIRE / 2, y + 0.38)
+        self.square("via2", x, y, 0.19)
+
+    # channel
+    def rise(self, x, y, net):
+        """Metal1 stub from (x, y) up to the net's track."""
+        top = self.tracks[net]
+        self.box("m1", x - STUB / 2, y, x + STUB / 2, top + 0.145)
+        self.via1(x, top)
+        self.taps.setdefault(net, []).append(x)
+
+    def drop(self, x, y, net):
+        """Metal3 stub from a stack at (x, y) down to the net's track."""
+        bottom = self.tracks[net]
+        self.box("m3", x - WIRE / 2, y + 0.145, x + WIRE / 2, min(bottom - 0.145, y - 0.62))
+        self.square("via2", x, bottom, 0.19)
+        self.taps.setdefault(net, []).append(x)
+
+    def draw_tracks(self, ports, left):
+        for net, y in self.tracks.items():
+            taps = self.taps.get(net, [])
+            if not taps:
+                continue
+            x1, x2 = min(taps) - 0.15, max(taps) + 0.15
+            if net in ports:
+                x1 = min(x1, left)
+            if x2 - x1 < 0.8:
+                x2 = x1 + 0.8
+            self.box("m2", x1, y - WIRE / 2, x2, y + WIRE / 2)
+            if net in ports:
+                self.label("m2", net, x1, y - WIRE / 2, x1 + 0.6, y + WIRE / 2)
+
+    # rows
+    def mos(self, model, params, x, y, gate_up):
+        """One transistor with a gate contact toward the channel, on the row edge y that faces it."""
+        pcell = "nmos" if "nmos" in model else "pmos"
+        if gate_up:
+            y -= max(um(params["w"]), 0.3)
+        layer_box = self.device(pcell, {"w": params["w"], "l": params["l"], "ng": "1"}, x, y, anchor="activ")
+        active = layer_box("activ")
+        poly = layer_box("poly")
+        gate_x = poly.center().x
+        if gate_up:
+            self.box("poly", poly.left, active.top, poly.right, active.top + 0.40)
+            self.square("cont", gate_x, active.top + 0.22, 0.16)
+            gate = (gate_x, active.top + 0.09)
+        else:
+            self.box("poly", poly.left, active.bottom - 0.40, poly.right, active.bottom)
+            self.square("cont", gate_x, active.bottom - 0.22, 0.16)
+            self.box("m1", gate_x - 0.11, active.bottom - 0.44, gate_x + 0.11, active.bottom)
+            gate = (gate_x, active.bottom - 0.22)
+        return {"S": active.left + 0.15, "D": active.right - 0.15, "G": gate, "active": active}
+
+
+def ring(sketch, x1, y1, x2, y2):
+    """Substrate tie ring on VSS: Activ under pSD, contacts every 0.5 um, Metal1 on top."""
+    for inset, layer in ((0, "m1"), (0, "psd"), (0.1, "activ")):
+        outer = db.DBox(x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+        inner = db.DBox(x1 + RING - inset, y1 + RING - inset, x2 - RING + inset, y2 - RING + inset)
+        region = db.Region(outer.to_itype(sketch.layout.dbu)) - db.Region(inner.to_itype(sketch.layout.dbu))
+        sketch.cell.shapes(sketch.layout.layer(*LAYERS[layer])).insert(region)
+    middle = RING / 2
+    count = int((x2 - x1 - 2 * middle) / 0.5)
+    for step in range(count + 1):
+        x = x1 + middle + step * (x2 - x1 - 2 * middle) / count
+        sketch.square("cont", x, y1 + middle, 0.16)
+        sketch.square("cont", x, y2 - middle, 0.16)
+    count = int((y2 - y1 - 2 * middle) / 0.5)
+    for step in range(1, count):
+        y = y1 + middle + step * (y2 - y1 - 2 * middle) / count
+        sketch.square("cont", x1 + middle, y, 0.16)
+        sketch.square("cont", x2 - middle, y, 0.16)
+
+
+def resistor_bank(sketch, params, units, x, y, ends_up):
+    """Series rppd units side by side, bodies from y upward, joined end to end in Metal1.
+
+    Returns the end pads of the first and last unit as (left, right, bottom pad y1, y2, top pad y1, y2).
+    The chain starts at the top of the first unit when ends_up, else at its bottom.
+    """
+    length = um(params["l"]) / units
+    unit = {"w": params["w"], "l": f"{length:.3f}u", "b": "0"}
+    pads = []
+    for index in range(units):
+        layer_box = sketch.device("rppd", unit, x + index * RES_PITCH - 0.2, y - 0.61)
+        metal = layer_box("m1")
+        pads.append((metal.left, metal.right, metal.bottom, metal.bottom + 0.3, metal.top - 0.3, metal.top))
+    for index in range(units - 1):
+        left, right = pads[index], pads[index + 1]
+        at_top = (index % 2 == 0) != ends_up
+        y1, y2 = (left[4], left[5]) if at_top else (left[2], left[3])
+        sketch.box("m1", left[0], y1, right[1], y2)
+    return pads[0], pads[-1]
+
+
+def draw_bias_gen(layout):
+    devices = read_netlist("bias_gen")
+    sketch = Sketch(layout, "bias_gen")
+
+    nmos_row = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XNPC", "XNNC", "XNBC",
+                "XNOKC", "XNST", "XNINV", "XNOFF"]
+    pmos_row = ["XPPB", "XPNB", "XPBA", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF"]
+    track_nets = ["NCSRC", "STMID", "OKMID", "NPMID", "NBMID", "CASCODE_GATE", "IBIAS", "NBIAS",
+                  "VSS", "CASCODE_DRIVE", "NOT_OK", "BIAS_OK", "OKB", "NCAS", "VBR", "PCAS",
+                  "PBIAS", "NCMID", "PMID"]
+    ports = ["IBIAS", "NBIAS", "PBIAS", "NCAS", "PCAS", "VBR", "BIAS_OK", "CASCODE_DRIVE",
+             "CASCODE_GATE"]
+
+    # vertical plan, from the ring up
+    low_units, high_units = 25, 20
+    bank_low = RING + 1.6
+    low_top = bank_low + um(devices["XRNC"][2]["l"]) / low_units + 0.43
+    tallest = max(um(devices[name][2]["w"]) for name in nmos_row)
+    channel = max(low_top, RING + 1.2 + tallest + 0.4) + 0.7
+    nmos_top = channel - 1.1
+    for index, net in enumerate(track_nets):
+        sketch.tracks[net] = channel + index * TRACK_PITCH
+    channel_top = channel + (len(track_nets) - 1) * TRACK_PITCH
+    pmos_base = channel_top + 1.1
+    pmos_top = pmos_base + max(um(devices[name][2]["w"]) for name in pmos_row)
+    vin_rail = pmos_top + 0.9
+    well_top = vin_rail + 0.5
+    bank_high = channel_top + 1.0
+
+    # NMOS row, the NBIAS diode between its copies
+    x = RING + 1.6
+    for name in nmos_row:
+        model, (drain, gate, source, _), params = devices[name]
+        pins = sketch.mos(model, params, x, nmos_top, gate_up=True)
+        active = pins["active"]
+        for side, net in (("S", source), ("D", drain)):
+            if net == "VSS":
+                sketch.box("m1", pins[side] - 0.08, RING, pins[side] + 0.08, active.bottom + 0.1)
+            else:
+                sketch.rise(pins[side], active.top - 0.1, net)
+        sketch.rise(pins["G"][0], pins["G"][1], gate)
+        x = active.right + GAP
+    nmos_right = x
+
+    # IBIAS resistor, turned so both ends face the channel
+    model, (first, second, _), params = devices["XRREF"]
+    layer_box = sketch.device("rppd", {"w": params["w"], "l": params["l"], "b": "0"},
+                              x + 0.4, nmos_top - 1.4, rotation=90)
+    metal = layer_box("m1")
+    sketch.rise(metal.left + 0.15, metal.top, first)
+    sketch.rise(metal.right - 0.15, metal.top, second)
+    nmos_right = metal.right + 1.0
+
+    # PMOS row
+    x = RING + 1.6
+    pmos_left = x
+    for name in pmos_row:
+        model, (drain, gate, source, _), params = devices[name]
+        pins = sketch.mos(model, params, x, pmos_base, gate_up=False)
+        active = pins["active"]
+        for side, net in (("S", source), ("D", drain)):
+            if net == "VIN":
+                sketch.box("m1", pins[side] - 0.08, active.top - 0.1, pins[side] + 0.08, vin_rail)
+            else:
+                sketch.stack(pins[side], active.bottom + 0.2)
+                sketch.drop(pins[side], active.bottom + 0.2, net)
+        sketch.stack(*pins["G"])
+        sketch.drop(*pins["G"], gate)
+        x = active.right + GAP
+    pmos_right = x
+
+    # VIN rail on an n-well tie strip
+    well_left, well_right = pmos_left - 0.8, pmos_right
+    sketch.box("nwell", well_left, pmos_base - 0.6, well_right, well_top)
+    sketch.box("activ", well_left + 0.4, vin_rail - 0.2, well_right - 0.4, vin_rail + 0.2)
+    sketch.box("m1", well_left + 0.4, vin_rail - 0.3, well_right - 0.4, vin_rail + 0.3)
+    count = int((well_right - well_left - 1.2) / 0.5)
+    for step in range(count + 1):
+        sketch.square("cont", well_left + 0.6 + step * (well_right - well_left - 1.2) / count, vin_rail, 0.16)
+    sketch.box("psd", pmos_left - 0.18, pmos_base - 0.3, pmos_right - GAP + 0.18, pmos_top + 0.3)
+    sketch.label("m1", "VIN", well_left + 0.4, vin_rail - 0.3, well_left + 1.4, vin_rail + 0.3)
+
+    # resistor banks right of the rows
+    bank_x = max(nmos_right, pmos_right) + 1.0
+    model, (top_net, bottom_net, _), params = devices["XRNC"]
+    first, last = resistor_bank(sketch, params, low_units, bank_x, bank_low, True)
+    sketch.rise((first[0] + first[1]) / 2, first[4], top_net)
+    sketch.box("m1", last[0], RING, last[1], last[3])
+    model, (left_net, right_net, _), params = devices["XRPC"]
+    first, last = resistor_bank(sketch, params, high_units, bank_x, bank_high + 0.61, False)
+    for pad, net in ((first, left_net), (last, right_net)):
+        middle = (pad[0] + pad[1]) / 2
+        sketch.stack(middle, (pad[2] + pad[3]) / 2)
+        sketch.drop(middle, (pad[2] + pad[3]) / 2, net)
+    bank_right = bank_x + max(low_units, high_units) * RES_PITCH
+    high_top = bank_high + 0.61 + um(params["l"]) / high_units + 0.43
+
+    # VSS reaches the channel at the ring's left side
+    vss = sketch.tracks["VSS"]
+    sketch.square("via1", RING / 2, vss, 0.19)
+    sketch.taps["VSS"].append(RING / 2)
+
+    sketch.draw_tracks(ports, RING + 0.4)
+
+    # substrate ring
+    width = bank_right + 1.2
+    height = max(well_top, high_top + 0.61) + 0.8 + RING
+    ring(sketch, 0, 0, width, height)
+    sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
+
+    sketch.cell.flatten(True)
+    return sketch.cell
+
+
+CELLS = {"bias_gen": draw_bias_gen}
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name, draw in CELLS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+            layout.delete_cell(other.cell_index())
+        layout.write(str(OUT / f"{name}.gds"))
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -11,13 +11,13 @@ rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V fro
  RANGE_HIGH ─────────────────► error_amp legs, pass segments
 ```
 
-Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, and each design failure met on the way in `doc/failures/`.
+Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. bias_gen is also drawn, and the Core layout document describes its floorplan. Its extracted netlist replaces the schematic in every bench that holds it. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, and each design failure met on the way in `doc/failures/`.
 
 ## Blocks
 
 | Block | What it is |
 |---|---|
-| bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side; makes VBR (a PMOS diode on a regulated-cascode sink with a cmim; it tracks VIN up to 8.9 MHz at tt and 7.0 MHz at ss_hot with the ripple amplifier as load, bias_dc, below the plan's 8 MHz there) and BIAS_OK, with its own start-up |
+| bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side; makes VBR (a PMOS diode on a regulated-cascode sink, filtered by the ripple amplifier's cmim; it tracks VIN up to 8.8 MHz at tt and 6.9 MHz at ss_hot as drawn, against 8.9 and 7.0 MHz on the schematic, with the ripple amplifier as load, bias_dc, below the plan's 8 MHz at ss_hot) and BIAS_OK, with its own start-up |
 | ripple_amp | a cascoded PMOS on VIN minus VBR, with a replica whose current returns out of INJ through a mirror filtered at about 0.5 MHz |
 | refbuf | unity-gain telescopic buffer with a PMOS pair, a balanced cascoded NMOS mirror and INJ at the diode node |
 | error_amp | folded cascode with a PMOS pair, gain-boosted NMOS cascodes, Cc of 5.8 pF from VOUT into the fold node, a 3.9 kOhm and 1.8 pF damping network from GATE to VIN, range legs switched in series, and a hold-off of GATE while BIAS_OK is low |
@@ -62,12 +62,14 @@ All figures come from one run of `signoff run signoff/rapsrc.toml` in `.ci/run` 
 
 ## Tools and commands
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/rapsrc.toml` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
+The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with KLayout's module (`$PYTHON_EXE`) for the layout, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/rapsrc.toml` is signed off, and the drawn core is judged apart by `signoff run signoff/core.toml`. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the main benches (startup and psr) at the typical corner and prints their figures |
-| `make test` | what CI runs: the unit tests, the whole `signoff run`, each bench's time at tt, and the pending list |
+| `make layout` | draws the core cells into `build/layout/` with the kit's PCells |
+| `make test` | what CI runs: the unit tests, the layout, `signoff run` of the drawn core and of the whole regulator, each bench's time at tt, and the pending list |
+| `make snapshot` | redraws the picture of bias_gen in `doc/` |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner while designing |
 | `make gmid CORNER=ss` | the gm/ID tables, written to `build/gmid/` |
 
