@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/layout"
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "poly_pin": (5, 2), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "m1_pin": (8, 2), "m1_text": (8, 25),
     "via1": (19, 0), "m2": (10, 0), "m2_pin": (10, 2), "m2_text": (10, 25),
     "via2": (29, 0), "m3": (30, 0),
@@ -59,6 +59,7 @@ class Sketch:
         self.cell = layout.create_cell(name)
         self.tracks = {}
         self.taps = {}
+        self.labels = []
 
     def box(self, layer, x1, y1, x2, y2):
         x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
@@ -83,9 +84,18 @@ class Sketch:
         return lambda name: variant.dbbox(self.layout.layer(*LAYERS[name])).transformed(trans)
 
     def label(self, metal, net, x1, y1, x2, y2):
-        self.box(f"{metal}_pin", x1, y1, x2, y2)
-        text = db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
-        self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}_text"])).insert(text)
+        self.labels.append((metal, net, x1, y1, x2, y2))
+
+    def finish(self):
+        """Flattens the devices into the cell, and keeps only the ports on the pin layers."""
+        self.cell.flatten(True)
+        for layer in ("poly_pin", "m1_pin", "m2_pin"):
+            self.cell.clear(self.layout.layer(*LAYERS[layer]))
+        for metal, net, x1, y1, x2, y2 in self.labels:
+            self.box(f"{metal}_pin", x1, y1, x2, y2)
+            text = db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+            self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}_text"])).insert(text)
+        return self.cell
 
     # vias
     def via1(self, x, y, m1=(0.21, 0.29)):
@@ -300,8 +310,7 @@ def draw_bias_gen(layout):
     ring(sketch, 0, 0, width, height)
     sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
 
-    sketch.cell.flatten(True)
-    return sketch.cell
+    return sketch.finish()
 
 
 CELLS = {"bias_gen": draw_bias_gen}
