@@ -1,30 +1,43 @@
 # rapsrc
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rapsrc.toml
 CORNER ?= tt
 CROSSINGS := sf fs ss_cold_hv ff_hot_lv sb_cold sb_hot fw_cold fw_hot
 CROSSING_BENCHES := bias_dc bias_start psr psr_quiet buffer_loop inner_loops loop regulation
 BENCHES := startup regulation psr loop load_step quiescent buffer_loop bias_start range_switch
 
-.PHONY: all main test unit signoff times pending gmid sim crossings
+.PHONY: all main test unit layout rules snapshot signoff times pending gmid sim crossings
 
 all: main
 
-main:
+main: layout
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 	signoff sim $(CONFIG) psr --corner $(CORNER)
 
-test: unit signoff times pending
+test: unit rules signoff times pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn cells, written to build/layout/
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+snapshot: layout
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/bias_gen.gds -rd png=doc/bias_gen.png
+
+# our own LU.b and wide-metal measurement on the drawn cells
+rules: layout
+	$(PYTHON) -m layout.rules build/layout/*.gds
+
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # each bench's time at the typical corner
-times:
+times: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  start=$$(date +%s%N); \
@@ -40,7 +53,7 @@ gmid:
 	$(PYTHON) sizing/gmid.py --out build/gmid --corner $(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=psr CORNER=ss_hot
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings, once, outside CI
