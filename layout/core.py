@@ -204,7 +204,7 @@ def draw_bias_gen(layout):
     devices = read_netlist("bias_gen")
     sketch = Sketch(layout, "bias_gen")
 
-    nmos_row = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XNPC", "XNNC", "XNBC",
+    nmos_row = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XCDC", "XNPC", "XNNC", "XNBC",
                 "XNOKC", "XNST", "XNINV", "XNOFF"]
     pmos_row = ["XPPB", "XPNB", "XPBA", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF"]
     track_nets = ["NCSRC", "STMID", "OKMID", "NPMID", "NBMID", "CASCODE_GATE", "IBIAS", "NBIAS",
