@@ -35,6 +35,7 @@ rules: layout
 signoff: layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 # each bench's time at the typical corner
 times: layout
