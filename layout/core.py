@@ -17,7 +17,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "poly_pin": (5, 2), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "m1_pin": (8, 2), "m1_text": (8, 25),
     "via1": (19, 0), "m2": (10, 0), "m2_pin": (10, 2), "m2_text": (10, 25),
-    "via2": (29, 0), "m3": (30, 0),
+    "via2": (29, 0), "m3": (30, 0), "m5": (67, 0), "m5_pin": (67, 2), "tm1": (126, 0), "tm1_pin": (126, 2),
 }
 
 # wiring
@@ -27,7 +27,9 @@ WIRE = 0.2
 STUB = 0.16
 GAP = 0.6
 RES_PITCH = 0.8
+RES_UNIT = 10.0
 RING = 0.6
+WELL_SPACE = 2.0
 
 
 def read_netlist(cell):
@@ -89,7 +91,7 @@ class Sketch:
     def finish(self):
         """Flattens the devices into the cell, and keeps only the ports on the pin layers."""
         self.cell.flatten(True)
-        for layer in ("poly_pin", "m1_pin", "m2_pin"):
+        for layer in ("poly_pin", "m1_pin", "m2_pin", "m5_pin", "tm1_pin"):
             self.cell.clear(self.layout.layer(*LAYERS[layer]))
         for metal, net, x1, y1, x2, y2 in self.labels:
             self.box(f"{metal}_pin", x1, y1, x2, y2)
@@ -159,6 +161,67 @@ class Sketch:
         return {"S": active.left + 0.15, "D": active.right - 0.15, "G": gate, "active": active}
 
 
+def fingers(devices, name, count=None):
+    """A device as count fingers of equal width (its ng by default), each (model, drain, gate, source, params)."""
+    model, (drain, gate, source, _), params = devices[name]
+    count = count or int(params.get("ng", "1"))
+    finger = {"w": f"{round(um(params['w']) / count, 3):g}u", "l": params["l"]}
+    return [(model, drain, gate, source, finger)] * count
+
+
+def common_centroid(devices, first, second, dummy):
+    """Fingers of two matched devices as ABBA ABBA ..., with one finger tied to dummy at each end."""
+    a, b = fingers(devices, first), fingers(devices, second)
+    if len(a) != len(b) or len(a) % 2:
+        raise ValueError(f"{first} and {second} need one even finger count for ABBA")
+    row = [a.pop() if letter == "A" else b.pop() for letter in "ABBA" * (len(a) // 2)]
+    model, _, _, _, params = row[0]
+    end = (model, dummy, dummy, dummy, params)
+    return [end] + row + [end]
+
+
+def nmos_row(sketch, row, x, top):
+    """NMOS fingers left to right with their active tops at top; VSS terminals run down to the ring."""
+    for model, drain, gate, source, params in row:
+        pins = sketch.mos(model, params, x, top, gate_up=True)
+        active = pins["active"]
+        for side, net in (("S", source), ("D", drain)):
+            if net == "VSS":
+                sketch.box("m1", pins[side] - 0.08, RING, pins[side] + 0.08, active.bottom + 0.1)
+            else:
+                sketch.rise(pins[side], active.top - 0.1, net)
+        sketch.rise(pins["G"][0], pins["G"][1], gate)
+        x = active.right + GAP
+    return x
+
+
+def pmos_row(sketch, row, x, base, rail_net, rail):
+    """PMOS fingers left to right on base; terminals on rail_net run up to the tie strip at height rail."""
+    for model, drain, gate, source, params in row:
+        pins = sketch.mos(model, params, x, base, gate_up=False)
+        active = pins["active"]
+        for side, net in (("S", source), ("D", drain)):
+            if net == rail_net:
+                sketch.box("m1", pins[side] - 0.08, active.top - 0.1, pins[side] + 0.08, rail)
+            else:
+                sketch.stack(pins[side], active.bottom + 0.2)
+                sketch.drop(pins[side], active.bottom + 0.2, net)
+        sketch.stack(*pins["G"])
+        sketch.drop(*pins["G"], gate)
+        x = active.right + GAP
+    return x
+
+
+def well(sketch, left, right, bottom, rail):
+    """N-well up to 0.5 um above its tie strip, which runs along it at height rail."""
+    sketch.box("nwell", left, bottom, right, rail + 0.5)
+    sketch.box("activ", left + 0.4, rail - 0.2, right - 0.4, rail + 0.2)
+    sketch.box("m1", left + 0.4, rail - 0.3, right - 0.4, rail + 0.3)
+    count = int((right - left - 1.2) / 0.5)
+    for step in range(count + 1):
+        sketch.square("cont", left + 0.6 + step * (right - left - 1.2) / count, rail, 0.16)
+
+
 def ring(sketch, x1, y1, x2, y2):
     """Substrate tie ring on VSS: Activ under pSD, contacts every 0.5 um, Metal1 on top."""
     for inset, layer in ((0, "m1"), (0, "psd"), (0.1, "activ")):
@@ -204,9 +267,9 @@ def draw_bias_gen(layout):
     devices = read_netlist("bias_gen")
     sketch = Sketch(layout, "bias_gen")
 
-    nmos_row = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XCDC", "XNPC", "XNNC", "XNBC",
+    nmos_devices = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XCDC", "XNPC", "XNNC", "XNBC",
                 "XNOKC", "XNST", "XNINV", "XNOFF"]
-    pmos_row = ["XPPB", "XPNB", "XPBA", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF"]
+    pmos_devices = ["XPPB", "XPNB", "XPBA", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF"]
     track_nets = ["NCSRC", "STMID", "OKMID", "NPMID", "NBMID", "CASCODE_GATE", "IBIAS", "NBIAS",
                   "VSS", "CASCODE_DRIVE", "NOT_OK", "BIAS_OK", "OKB", "NCAS", "VBR", "PCAS",
                   "PBIAS", "NCMID", "PMID"]
@@ -217,32 +280,20 @@ def draw_bias_gen(layout):
     low_units, high_units = 25, 20
     bank_low = RING + 1.6
     low_top = bank_low + um(devices["XRNC"][2]["l"]) / low_units + 0.43
-    tallest = max(um(devices[name][2]["w"]) for name in nmos_row)
+    tallest = max(um(devices[name][2]["w"]) for name in nmos_devices)
     channel = max(low_top, RING + 1.2 + tallest + 0.4) + 0.7
     nmos_top = channel - 1.1
     for index, net in enumerate(track_nets):
         sketch.tracks[net] = channel + index * TRACK_PITCH
     channel_top = channel + (len(track_nets) - 1) * TRACK_PITCH
     pmos_base = channel_top + 1.1
-    pmos_top = pmos_base + max(um(devices[name][2]["w"]) for name in pmos_row)
+    pmos_top = pmos_base + max(um(devices[name][2]["w"]) for name in pmos_devices)
     vin_rail = pmos_top + 0.9
     well_top = vin_rail + 0.5
     bank_high = channel_top + 1.0
 
     # NMOS row, the NBIAS diode between its copies
-    x = RING + 1.6
-    for name in nmos_row:
-        model, (drain, gate, source, _), params = devices[name]
-        pins = sketch.mos(model, params, x, nmos_top, gate_up=True)
-        active = pins["active"]
-        for side, net in (("S", source), ("D", drain)):
-            if net == "VSS":
-                sketch.box("m1", pins[side] - 0.08, RING, pins[side] + 0.08, active.bottom + 0.1)
-            else:
-                sketch.rise(pins[side], active.top - 0.1, net)
-        sketch.rise(pins["G"][0], pins["G"][1], gate)
-        x = active.right + GAP
-    nmos_right = x
+    x = nmos_row(sketch, [fingers(devices, name, 1)[0] for name in nmos_devices], RING + 1.6, nmos_top)
 
     # IBIAS resistor, turned so both ends face the channel
     model, (first, second, _), params = devices["XRREF"]
@@ -254,31 +305,13 @@ def draw_bias_gen(layout):
     nmos_right = metal.right + 1.0
 
     # PMOS row
-    x = RING + 1.6
-    pmos_left = x
-    for name in pmos_row:
-        model, (drain, gate, source, _), params = devices[name]
-        pins = sketch.mos(model, params, x, pmos_base, gate_up=False)
-        active = pins["active"]
-        for side, net in (("S", source), ("D", drain)):
-            if net == "VIN":
-                sketch.box("m1", pins[side] - 0.08, active.top - 0.1, pins[side] + 0.08, vin_rail)
-            else:
-                sketch.stack(pins[side], active.bottom + 0.2)
-                sketch.drop(pins[side], active.bottom + 0.2, net)
-        sketch.stack(*pins["G"])
-        sketch.drop(*pins["G"], gate)
-        x = active.right + GAP
-    pmos_right = x
+    pmos_left = RING + 1.6
+    pmos_right = pmos_row(sketch, [fingers(devices, name, 1)[0] for name in pmos_devices], pmos_left,
+                          pmos_base, "VIN", vin_rail)
 
     # VIN rail on an n-well tie strip
-    well_left, well_right = pmos_left - 0.8, pmos_right
-    sketch.box("nwell", well_left, pmos_base - 0.6, well_right, well_top)
-    sketch.box("activ", well_left + 0.4, vin_rail - 0.2, well_right - 0.4, vin_rail + 0.2)
-    sketch.box("m1", well_left + 0.4, vin_rail - 0.3, well_right - 0.4, vin_rail + 0.3)
-    count = int((well_right - well_left - 1.2) / 0.5)
-    for step in range(count + 1):
-        sketch.square("cont", well_left + 0.6 + step * (well_right - well_left - 1.2) / count, vin_rail, 0.16)
+    well_left = pmos_left - 0.8
+    well(sketch, well_left, pmos_right, pmos_base - 0.6, vin_rail)
     sketch.box("psd", pmos_left - 0.18, pmos_base - 0.3, pmos_right - GAP + 0.18, pmos_top + 0.3)
     sketch.label("m1", "VIN", well_left + 0.4, vin_rail - 0.3, well_left + 1.4, vin_rail + 0.3)
 
@@ -313,7 +346,96 @@ def draw_bias_gen(layout):
     return sketch.finish()
 
 
-CELLS = {"bias_gen": draw_bias_gen}
+def draw_refbuf(layout):
+    devices = read_netlist("refbuf")
+    sketch = Sketch(layout, "refbuf")
+
+    track_nets = ["VSS", "VNS", "N1", "N2", "INJ", "VNC", "VBUF", "VPC", "P2", "P1", "FB", "VREF", "TAIL",
+                  "PBIAS"]
+    ports = ["VREF", "INJ", "VBUF", "FB", "PBIAS"]
+
+    # rows, the pair and the mirror common-centroid, the cascodes side by side
+    nmos_fingers = (common_centroid(devices, "XMN3", "XMN4", "VSS") + fingers(devices, "XMN5")
+                    + fingers(devices, "XMN6") + fingers(devices, "XMB1"))
+    supply_fingers = fingers(devices, "XMT") + fingers(devices, "XMB0")
+    tail_fingers = (common_centroid(devices, "XM1", "XM2", "TAIL") + fingers(devices, "XMC1")
+                    + fingers(devices, "XMC2"))
+
+    # An even unit count puts both ends of each resistor and the VPC joint at the top of the bank.
+    units = {name: 2 * max(1, round(um(devices[name][2]["l"]) / (2 * RES_UNIT))) for name in ("XRB1", "XRB2")}
+    bank_top = max(um(devices[name][2]["l"]) / count for name, count in units.items()) + 0.43
+
+    # vertical plan, from the ring up
+    bank_low = RING + 1.6
+    tallest = max(um(finger[4]["w"]) for finger in nmos_fingers)
+    channel = max(bank_low + bank_top, RING + 1.2 + tallest + 0.4) + 0.7
+    nmos_top = channel - 1.1
+    for index, net in enumerate(track_nets):
+        sketch.tracks[net] = channel + index * TRACK_PITCH
+    channel_top = channel + (len(track_nets) - 1) * TRACK_PITCH
+    pmos_base = channel_top + 1.1
+    pmos_top = pmos_base + max(um(finger[4]["w"]) for finger in supply_fingers + tail_fingers)
+    rail = pmos_top + 0.9
+    height = rail + 0.5 + 0.8 + RING
+
+    nmos_right = nmos_row(sketch, nmos_fingers, RING + 1.6, nmos_top)
+
+    # PMOS row in two wells: XMT and XMB0 on VIN, the pair and its cascodes on TAIL
+    supply_left = RING + 1.6
+    supply_right = pmos_row(sketch, supply_fingers, supply_left, pmos_base, "VIN", rail)
+    tail_left = supply_right + WELL_SPACE + 0.8
+    tail_right = pmos_row(sketch, tail_fingers, tail_left, pmos_base, "TAIL", rail)
+    for left, right in ((supply_left, supply_right), (tail_left, tail_right)):
+        well(sketch, left - 0.8, right, pmos_base - 0.6, rail)
+        sketch.box("psd", left - 0.18, pmos_base - 0.3, right - GAP + 0.18, pmos_top + 0.3)
+    sketch.label("m1", "VIN", supply_left - 0.4, rail - 0.3, supply_left + 0.6, rail + 0.3)
+    sketch.stack(tail_left - 0.2, rail)
+    sketch.drop(tail_left - 0.2, rail, "TAIL")
+
+    # XRB1 then XRB2, right of the NMOS row
+    bank_x = nmos_right + 1.0
+    upper = resistor_bank(sketch, devices["XRB1"][2], units["XRB1"], bank_x, bank_low, True)
+    lower = resistor_bank(sketch, devices["XRB2"][2], units["XRB2"], bank_x + units["XRB1"] * RES_PITCH,
+                          bank_low, True)
+    joint, start = upper[1], lower[0]
+    sketch.box("m1", joint[0], min(joint[4], start[4]), start[1], max(joint[5], start[5]))
+    for pad, net in ((upper[0], "VNS"), (joint, "VPC"), (lower[1], "VSS")):
+        sketch.rise((pad[0] + pad[1]) / 2, pad[4], net)
+    bank_right = bank_x + (units["XRB1"] + units["XRB2"]) * RES_PITCH
+
+    # XCL on the right ring: the top plate reaches the VBUF track through a via stack, the bottom plate is VSS
+    params = devices["XCL"][2]
+    stack_x = max(bank_right, tail_right) + 1.0
+    vbuf = sketch.tracks["VBUF"]
+    sketch.device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+                  stack_x - 0.82, vbuf - 0.82)
+    sketch.taps["VBUF"].append(stack_x)
+    plate = um(params["w"]) + 1.2, um(params["l"]) + 1.2
+    plate_x = stack_x + 0.35 + 0.6
+    plate_y = min(max(vbuf - plate[1] / 2, 0), height - plate[1])
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, plate_x, plate_y, anchor="m5")
+    top_plate = layer_box("tm1")
+    sketch.box("tm1", stack_x - 0.82, vbuf - 0.82, top_plate.left + 1.0, vbuf + 0.82)
+    width = plate_x + plate[0]
+    for step in range(3):
+        y = plate_y + 1.0 + step * (plate[1] - 2.0) / 2
+        sketch.device("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 3},
+                      width - RING / 2 - 0.105, y - 0.5)
+
+    # VSS reaches the channel at the ring's left side
+    vss = sketch.tracks["VSS"]
+    sketch.square("via1", RING / 2, vss, 0.19)
+    sketch.taps["VSS"].append(RING / 2)
+
+    sketch.draw_tracks(ports, RING + 0.4)
+
+    ring(sketch, 0, 0, width, height)
+    sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
+
+    return sketch.finish()
+
+
+CELLS = {"bias_gen": draw_bias_gen, "refbuf": draw_refbuf}
 
 
 def main():
