@@ -403,20 +403,23 @@ def draw_refbuf(layout):
         sketch.rise((pad[0] + pad[1]) / 2, pad[4], net)
     bank_right = bank_x + (units["XRB1"] + units["XRB2"]) * RES_PITCH
 
-    # XCL on the right ring: the top plate reaches the VBUF track through a via stack, the bottom plate is VSS
+    # XCL on the right ring, over the end of the bank
+    # The via stack to the top plate is as wide as two tracks, so the VBUF track's neighbours must end before it.
     params = devices["XCL"][2]
-    stack_x = max(bank_right, tail_right) + 1.0
     vbuf = sketch.tracks["VBUF"]
+    index = track_nets.index("VBUF")
+    neighbours = [tap for net in track_nets[index - 1:index + 2:2] for tap in sketch.taps.get(net, [])]
+    stack_x = max([tail_right + 0.4] + [tap + 1.0 for tap in neighbours])
     sketch.device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
                   stack_x - 0.82, vbuf - 0.82)
     sketch.taps["VBUF"].append(stack_x)
     plate = um(params["w"]) + 1.2, um(params["l"]) + 1.2
-    plate_x = stack_x + 0.35 + 0.6
+    width = max(stack_x + 0.35 + 0.6 + plate[0], bank_right + 1.2)
+    plate_x = width - plate[0]
     plate_y = min(max(vbuf - plate[1] / 2, 0), height - plate[1])
     layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, plate_x, plate_y, anchor="m5")
     top_plate = layer_box("tm1")
     sketch.box("tm1", stack_x - 0.82, vbuf - 0.82, top_plate.left + 1.0, vbuf + 0.82)
-    width = plate_x + plate[0]
     for step in range(3):
         y = plate_y + 1.0 + step * (plate[1] - 2.0) / 2
         sketch.device("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 3},
