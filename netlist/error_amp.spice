@@ -24,11 +24,24 @@ XM1 FOLD_IN FB TAIL TAIL sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.
 XM2 FOLD_OUT VBUF TAIL TAIL sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * folding sinks, 12 uA plus 19 uA in the high range
-* NBIAS sinks, gm/ID 10 at L 2u, 2.8 uA/um, 24.5 um2 a side in the high range
-XS1A FOLD_IN NBIAS VSS VSS sg13_lv_nmos w=4.75u l=2u as=1.615p ad=1.615p ps=10.18u pd=10.18u
-XS2A FOLD_OUT NBIAS VSS VSS sg13_lv_nmos w=4.75u l=2u as=1.615p ad=1.615p ps=10.18u pd=10.18u
-XS1B SINK_LEG_IN NBIAS VSS VSS sg13_lv_nmos w=7.5u l=2u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
-XS2B SINK_LEG_OUT NBIAS VSS VSS sg13_lv_nmos w=7.5u l=2u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
+* NBIAS sinks, gm/ID 10 at L 2u, 2.8 uA/um per 1u of W/L
+* Each sink is three L 2u devices in series at three times the width, 220 um2 a side in the
+* high range. A single long device would not track the L 2u diode that makes NBIAS: an L 5u
+* sink carries 19 to 41% more current than its W/L says, depending on the corner.
+* The sinks' VT mismatch, referred to the input by gm(sink)/gm(pair) of about 1.3, was most of
+* the amplifier's offset at 24.5 um2 a side (Pelgrom budget in doc/offset.md).
+XS1A1 FOLD_IN NBIAS SINK_IN_A1 VSS sg13_lv_nmos w=14.25u l=2u ng=3 as=3.42p ad=3.42p ps=20.44u pd=20.44u
+XS1A2 SINK_IN_A1 NBIAS SINK_IN_A2 VSS sg13_lv_nmos w=14.25u l=2u ng=3 as=3.42p ad=3.42p ps=20.44u pd=20.44u
+XS1A3 SINK_IN_A2 NBIAS VSS VSS sg13_lv_nmos w=14.25u l=2u ng=3 as=3.42p ad=3.42p ps=20.44u pd=20.44u
+XS2A1 FOLD_OUT NBIAS SINK_OUT_A1 VSS sg13_lv_nmos w=14.25u l=2u ng=3 as=3.42p ad=3.42p ps=20.44u pd=20.44u
+XS2A2 SINK_OUT_A1 NBIAS SINK_OUT_A2 VSS sg13_lv_nmos w=14.25u l=2u ng=3 as=3.42p ad=3.42p ps=20.44u pd=20.44u
+XS2A3 SINK_OUT_A2 NBIAS VSS VSS sg13_lv_nmos w=14.25u l=2u ng=3 as=3.42p ad=3.42p ps=20.44u pd=20.44u
+XS1B1 SINK_LEG_IN NBIAS SINK_IN_B1 VSS sg13_lv_nmos w=22.5u l=2u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u
+XS1B2 SINK_IN_B1 NBIAS SINK_IN_B2 VSS sg13_lv_nmos w=22.5u l=2u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u
+XS1B3 SINK_IN_B2 NBIAS VSS VSS sg13_lv_nmos w=22.5u l=2u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u
+XS2B1 SINK_LEG_OUT NBIAS SINK_OUT_B1 VSS sg13_lv_nmos w=22.5u l=2u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u
+XS2B2 SINK_OUT_B1 NBIAS SINK_OUT_B2 VSS sg13_lv_nmos w=22.5u l=2u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u
+XS2B3 SINK_OUT_B2 NBIAS VSS VSS sg13_lv_nmos w=22.5u l=2u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u
 XSS1 FOLD_IN SINK_ON SINK_LEG_IN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSS2 FOLD_OUT SINK_ON SINK_LEG_OUT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
