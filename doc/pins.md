@@ -1,10 +1,27 @@
 # Block pins as built
 
-The leaves follow the block table of the rapsrc architecture (section Blocks) with three added pins, each needed by a device that the table's pins cannot reach.
+The leaves follow the block table of the rapsrc architecture (section Blocks) with a few added pins. Some are needed by a device that the table's pins cannot reach. The others are port pairs, which let a testbench open a feedback loop inside a drawn block, because a deck cannot cut a wire of an extracted netlist.
 
 | Block | Pins | Added | Why |
 |---|---|---|---|
-| pass_device | VIN VSS GATE VOUT RANGE_HIGH NBIAS | VSS, NBIAS | The range inverters need ground, and the leakage bleeder needs a 5 uA sink for its 0.2 V reference drop. |
+| bias_gen | VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR BIAS_OK CASCODE_DRIVE CASCODE_GATE | CASCODE_DRIVE, CASCODE_GATE | The regulated cascode under VBR is a feedback loop. Its amplifier output (DRIVE) reaches the cascode gate (GATE) outside the block. |
 | ripple_amp | VIN VSS VBR NBIAS PCAS INJ | PCAS | The ripple transconductor is cascoded from VIN, so the drain does not move with VIN and no flat term reaches INJ at DC. |
+| refbuf | VIN VSS VREF INJ VBUF FB PBIAS | FB | The buffer's inverting input. The product ties it to VBUF, and buffer_loop opens the buffer's loop there. |
+| error_amp | VIN VSS VBUF FB GATE VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE | four BOOST pins | Each gain-boost amplifier drives its cascode gate through a port pair, so inner_loops can open both booster loops. NCAS stays unconnected inside because both NMOS cascodes have their own boosters. |
+| pass_device | VIN VSS GATE VOUT RANGE_HIGH NBIAS | VSS, NBIAS | The range inverters need ground, and the leakage bleeder needs a 5 uA sink for its 0.2 V reference drop. |
 
-netlist/rapsrc.spice holds two subcircuits. `rapsrc_open` contains every leaf and the estimated wire loads, with the three nets that benches open brought out as pairs (FB_DIV and FB_EA, GATE_EA and GATE_PASS, VBR_GEN and VBR_AMP). `rapsrc` is the product: it ties each pair to one net. The loop bench opens FB or GATE with a Tian probe, and the quiet-injection diagnostic holds VBR_AMP to VIN at AC.
+The VBR filter capacitor (cmim) sits in ripple_amp, beside the transconductor that it feeds, so the drawn bias_gen carries no capacitor on VBR.
+
+netlist/rapsrc.spice holds two subcircuits. `rapsrc_open` contains every leaf and the estimated wire loads, with every net that a bench opens brought out as a pair:
+
+| Pair | Opened by |
+|---|---|
+| FB_DIV, FB_EA | loop (Tian probe at FB) |
+| GATE_EA, GATE_PASS | loop (Tian probe at GATE) |
+| VBR_GEN, VBR_AMP | psr_quiet (VBR_AMP held to VIN at AC, so the injection is quiet) |
+| VBUF, BUF_FB | buffer_loop |
+| CASCODE_DRIVE, CASCODE_GATE | inner_loops |
+| BOOST_IN_DRIVE, BOOST_IN_GATE | inner_loops |
+| BOOST_OUT_DRIVE, BOOST_OUT_GATE | inner_loops |
+
+`rapsrc` is the product. It ties each pair to one net.
