@@ -1,29 +1,42 @@
 * ripple_amp
 .subckt ripple_amp VIN VSS VBR NBIAS PCAS INJ
 
-* tracking corner of VBR
-* 0.46 pF against 34 uS of the generator's diode gm puts the corner near 11 MHz
-XCBR VBR VSS cap_cmim w=17.45u l=17.45u
+* tracking capacitor
+* MIM like the gate damping capacitor that carries most of the native ripple, so the injection
+* and the native path move together between cap corners. 0.31 pF plus about 0.13 pF of the
+* transconductor gates against 34 uS of the generator's diode puts the corner near 12 MHz.
+XCBR VBR VSS cap_cmim w=14.3u l=14.3u
 
 * ripple transconductor
-* VSG is VIN - VBR, about 0.47 V: 0.32 uA/um at L 2u (gm/ID 13), 1.9 uA and 25 uS,
-* sized with the return filter for the least residue at 1 MHz at tt and ss_hot (psr)
-XRIP RIP_CASC VBR VIN VIN sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Four L 0.5u devices in series, each 2.25u a finger like the VBR diode (2u/0.5u), so gm here
+* over gm of the diode is a ratio of like devices and holds over MOS corners and temperature.
+* About 2.5 uA, 18 um2 of gate for the offset at INJ.
+XRIP1 RIP1 VBR VIN VIN sg13_lv_pmos w=9u l=0.5u ng=4 as=1.53p ad=1.35p ps=12.74u pd=10.62u
+XRIP2 RIP2 VBR RIP1 VIN sg13_lv_pmos w=9u l=0.5u ng=4 as=1.53p ad=1.35p ps=12.74u pd=10.62u
+XRIP3 RIP3 VBR RIP2 VIN sg13_lv_pmos w=9u l=0.5u ng=4 as=1.53p ad=1.35p ps=12.74u pd=10.62u
+XRIP4 RIP_CASC VBR RIP3 VIN sg13_lv_pmos w=9u l=0.5u ng=4 as=1.53p ad=1.35p ps=12.74u pd=10.62u
 * cascode keeps the drain still against VIN, so no flat gds term reaches INJ
-XRIPC INJ PCAS RIP_CASC VIN sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRIPC INJ PCAS RIP_CASC VIN sg13_lv_pmos w=4u l=0.5u ng=4 as=0.68p ad=0.6p ps=6.72u pd=5.4u
 
-* matched replica
-XREP REP_CASC VBR VIN VIN sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XREPC REP PCAS REP_CASC VIN sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* replica, one finger of the transconductor's four
+XREP1 REP1 VBR VIN VIN sg13_lv_pmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XREP2 REP2 VBR REP1 VIN sg13_lv_pmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XREP3 REP3 VBR REP2 VIN sg13_lv_pmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XREP4 REP_CASC VBR REP3 VIN sg13_lv_pmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XREPC REP PCAS REP_CASC VIN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DC return
-* The replica's current comes back out of INJ through an NMOS mirror whose gate is filtered
-* at about 0.5 MHz. Its DC returns whole. At 1 MHz the part of the ripple that still gets through
-* is in phase with VIN, and that flat share gives the injection the 26 to 29 degrees of lead
-* that the closed loop from VBUF to VOUT asks for.
-XRD REP REP VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRF REP RET_GATE VSS rhigh w=0.5u l=300u b=0
-XRCAP VSS RET_GATE VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRET INJ RET_GATE VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The replica's 0.6 uA comes back out of INJ four times over through an NMOS mirror, so the
+* transconductor's DC returns whole. Its corner is gm of the diode against the MOS capacitor,
+* about 6 uS and 2.9 pF, near 0.35 MHz, with no resistor: at 1 MHz the share of ripple that
+* the return lets through gives the injection the 20 degrees of lead it needs, and that lead
+* no longer moves with the resistor corner.
+* Long devices keep the diode's gm low and give 18 um2 a device for the offset at INJ.
+XRD REP REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRCAP VSS REP VSS VSS sg13_lv_nmos w=14u l=14u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XRET1 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRET2 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRET3 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRET4 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 .ends ripple_amp
