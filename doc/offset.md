@@ -1,0 +1,29 @@
+# Offset budget
+
+The regulator has no trim, so every VT mismatch that reaches the error amplifier's inputs appears at VOUT times the divider ratio of 3. We budget each device by Pelgrom, with sigma VT = 3.9 mV um/sqrt(WL) for NMOS and 2.2 mV um/sqrt(WL) for PMOS, and refer it to the input it disturbs by the ratio of its gm to the input pair's gm. Figures are one sigma at the typical corner unless stated.
+
+## error_amp
+
+| Devices | Area a side | Input referred |
+|---|---|---|
+| input pair XM1, XM2 | 16 um2 | 0.78 mV |
+| folding sinks XS1*, XS2* | 220 um2 | 0.48 mV |
+| PMOS cascode mirror XL1, XL2 | 128 um2 | 0.3 mV |
+
+## Ripple amplifier, referred to the refbuf input
+
+Any DC error current at INJ moves VBUF by that current over gm of the buffer's pair, about 88 uS (VBUF over the INJ current at 1 MHz, tt). The replica carries a quarter of the transconductor's current and the return mirror multiplies it by four, so a replica VT error counts with the transconductor's gm, and the return diode's error with four times its own.
+
+| Device | Area | sigma VT | gm that carries it | Input referred |
+|---|---|---|---|---|
+| transconductor XRIP1-4, in series | 18 um2 | 0.52 mV | 36 uS | 0.21 mV |
+| replica XREP1-4, in series | 4.5 um2 | 1.04 mV | 36 uS | 0.42 mV |
+| return diode XRD | 18 um2 | 0.92 mV | 27 uS | 0.28 mV |
+| return mirror XRET1-4 | 72 um2 | 0.46 mV | 27 uS | 0.14 mV |
+| Total | | | | 0.56 mV |
+
+The first cut (replica equal to the transconductor, 4 um2 return devices) came to about 1.0 mV, most of it in the NMOS return pair.
+
+## Measured
+
+The vout_mismatch_3sigma row (regulation at ss_cold, VIN 1.08 V, 5 mA, 30 samples) reads 0.8845 to 0.9163 V, with a sigma of 5.3 mV at VOUT and 1.17 mV at VBUF. The refbuf mirror XMN3/XMN4 (32 um2 a side, about 0.8 mV input referred) and its pair (0.78 mV) are now the larger part of the buffer's share.
