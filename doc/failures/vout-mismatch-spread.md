@@ -6,5 +6,10 @@ Our own row vout_mismatch_3sigma holds the mean of VOUT plus and minus three sig
 |---|---|---|---|
 | 1 | error_amp pair 56u/1u (56 um2), sinks as three L 2u devices in series at three times the width (220 um2), followers and boosters doubled in series | about 6.0 mV | phase_margin 44.5 degrees at ff_cold, 200 pF (loop), a miss, so it was dropped |
 | 2 | the sinks of attempt 1 only, pair, followers and boosters as before | about 6.3 mV (0.8808 to 0.9184 V) | phase_margin 47.4 degrees at ff_cold, psr_1mhz -35.0 dB at ff_hot |
+| 3 | ripple amplifier's DC return rebuilt with 18 to 72 um2 devices (doc/failures/ripple_amp-tracking.md) | 5.3 mV (0.8845 to 0.9163 V) | none found at the five corners |
+| 4 | divider units at four times the area (w 2u, l 256u) | 5.2 mV (0.8847 to 0.9161 V) | none, but the gain is within the sampling error, so it was not kept |
+| 5 | error_amp pair at L 1u (32u/1u, twice the area) | 5.3 mV (0.8848 to 0.9165 V) | phase_margin rose to 51.2 degrees at ff_cold, but psr_1mhz fell to -31.5 dB at ss_hot and -30.3 dB at sb_hot, so it was dropped |
 
-Attempt 2 is in the netlist. The wider pair bought little because the sinks were the larger term, and its gate and drain capacitance at the fold node cost the margin. The sigma figures are read from the 3-sigma bounds of `signoff sim signoff/rapsrc.toml regulation --corner ss_cold` (30 samples, default seed), so each carries about 13% of sampling error.
+Attempts 2 and 3 are in the netlists, and the row is met. The wider pair bought little because the sinks were the larger term, and its gate and drain capacitance at the fold node cost the margin. The sigma figures are read from the 3-sigma bounds of `signoff sim signoff/rapsrc.toml regulation --corner ss_cold` (30 samples, default seed), so each carries about 13% of sampling error.
+
+After attempt 3 the sigma at VBUF is 1.17 mV, which makes 3.5 mV of the 5.3 mV at VOUT. Neither the error amplifier's pair nor the divider moved the rest, so the remaining 4 mV does not come from the devices that the Pelgrom budget names on that side, and we have not yet found where it comes from. A sensitivity run of every device's VT against VOUT would tell, and it comes with the offset estimate of the model. The sigma of 5 mV that the review asked for is therefore missed by about 0.3 mV, which is inside the sampling error of 30 samples, while the row itself holds with 1.6 mV to spare at the top.
