@@ -180,6 +180,41 @@ def common_centroid(devices, first, second, dummy):
     return [end] + row + [end]
 
 
+def around(devices, outer, inner):
+    """Fingers of outer split in two halves on either side of the fingers of inner (AABAA), so both share one centroid."""
+    a, b = fingers(devices, outer), fingers(devices, inner)
+    if len(a) % 2:
+        raise ValueError(f"{outer} needs an even finger count to surround {inner}")
+    return a[:len(a) // 2] + b + a[len(a) // 2:]
+
+
+def long_nmos_row(sketch, row, x, top):
+    """NMOS fingers turned a quarter, channel length upright, active tops at top.
+
+    The drain at the top and the gate contact on the right rise to the channel; the source at the bottom
+    must be on VSS and runs down to the ring.
+    """
+    for model, drain, gate, source, params in row:
+        if source != "VSS":
+            raise ValueError(f"a turned NMOS needs its source on VSS, not {source}")
+        height = um(params["l"]) + 0.68
+        layer_box = sketch.device("nmos", {"w": params["w"], "l": params["l"], "ng": "1"}, x, top - height,
+                                  rotation=90, anchor="activ")
+        active = layer_box("activ")
+        middle = active.center().x
+        sketch.box("m1", middle - 0.08, RING, middle + 0.08, active.bottom + 0.2)
+        sketch.rise(middle, active.top - 0.2, drain)
+
+        # gate head on the right, at the drain end of the poly
+        # The drain's Metal1 runs the full width of the turned finger, so the gate stub keeps 0.18 um off it.
+        gate_x, gate_y = active.right + 0.3, active.top - 0.49
+        sketch.box("poly", active.right, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
+        sketch.square("cont", gate_x, gate_y, 0.16)
+        sketch.rise(gate_x, gate_y - 0.13, gate)
+        x = active.right + 1.0
+    return x
+
+
 def nmos_row(sketch, row, x, top):
     """NMOS fingers left to right with their active tops at top; VSS terminals run down to the ring."""
     for model, drain, gate, source, params in row:
@@ -438,7 +473,89 @@ def draw_refbuf(layout):
     return sketch.finish()
 
 
-CELLS = {"bias_gen": draw_bias_gen, "refbuf": draw_refbuf}
+def draw_ripple_amp(layout):
+    devices = read_netlist("ripple_amp")
+    sketch = Sketch(layout, "ripple_amp")
+
+    track_nets = ["VSS", "VIN", "INJ", "REP", "REP_CASC", "RIP_CASC", "RIP3", "REP3", "RIP2", "REP2", "RIP1",
+                  "REP1", "PCAS", "NBIAS", "VBR"]
+    ports = ["INJ", "PCAS", "NBIAS", "VBR"]
+
+    # The transconductor and the replica share one centroid level by level, the cascodes likewise.
+    stack = [finger for level in range(1, 5) for finger in around(devices, f"XRIP{level}", f"XREP{level}")]
+    model, _, _, _, params = stack[0]
+    end = (model, "VIN", "VIN", "VIN", params)
+    pmos_fingers = [end] + stack + [end] + around(devices, "XRIPC", "XREPC")
+
+    # return diode centred among the return devices, dummies on VSS at the ends
+    returns = [fingers(devices, f"XRET{index}")[0] for index in range(1, 5)]
+    model, _, _, _, params = returns[0]
+    end = (model, "VSS", "VSS", "VSS", params)
+    return_fingers = [end] + returns[:2] + fingers(devices, "XRD") + returns[2:] + [end]
+
+    # vertical plan, from the ring up
+    tallest = max(um(devices["XRCAP"][2]["w"]), um(devices["XRD"][2]["l"]) + 0.68)
+    channel = RING + 1.2 + tallest + 0.4 + 0.7
+    nmos_top = channel - 1.1
+    for index, net in enumerate(track_nets):
+        sketch.tracks[net] = channel + index * TRACK_PITCH
+    channel_top = channel + (len(track_nets) - 1) * TRACK_PITCH
+    pmos_base = channel_top + 1.1
+    pmos_top = pmos_base + max(um(finger[4]["w"]) for finger in pmos_fingers)
+    rail = pmos_top + 0.9
+    height = rail + 0.5 + 0.8 + RING
+
+    # NMOS row, then the MOS capacitor upright
+    x = long_nmos_row(sketch, return_fingers, RING + 1.6, nmos_top)
+    nmos_right = nmos_row(sketch, fingers(devices, "XRCAP"), x, nmos_top)
+
+    # PMOS row in one well on VIN, dummy gates on the VIN track
+    pmos_left = RING + 1.6
+    pmos_right = pmos_row(sketch, pmos_fingers, pmos_left, pmos_base, "VIN", rail)
+    well(sketch, pmos_left - 0.8, pmos_right, pmos_base - 0.6, rail)
+    sketch.box("psd", pmos_left - 0.18, pmos_base - 0.3, pmos_right - GAP + 0.18, pmos_top + 0.3)
+    sketch.label("m1", "VIN", pmos_left - 0.4, rail - 0.3, pmos_left + 0.6, rail + 0.3)
+    sketch.stack(pmos_left - 0.2, rail)
+    sketch.drop(pmos_left - 0.2, rail, "VIN")
+
+    # NBIAS has no device here, so it is only a labelled stub
+    sketch.taps["NBIAS"] = [RING + 1.0]
+
+    # XCBR in the lower right corner, its top plate reached from the end of the VBR track
+    # The via stack to the top plate is as wide as two tracks, so the VBR track's neighbour must end before it.
+    params = devices["XCBR"][2]
+    vbr = sketch.tracks["VBR"]
+    index = track_nets.index("VBR")
+    neighbours = [tap for net in track_nets[index - 1:index + 2:2] for tap in sketch.taps.get(net, [])]
+    stack_x = max([pmos_right + 0.4] + [tap + 1.0 for tap in neighbours])
+    sketch.device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+                  stack_x - 0.82, vbr - 0.82)
+    sketch.taps["VBR"].append(stack_x)
+    plate = um(params["w"]) + 1.2, um(params["l"]) + 1.2
+    width = max(stack_x + 2.0, nmos_right + 1.2)
+    plate_x = width - plate[0]
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, plate_x, 0, anchor="m5")
+    top_plate = layer_box("tm1")
+    sketch.box("tm1", stack_x - 0.82, top_plate.top - 1.0, stack_x + 0.82, vbr + 0.82)
+    for step in range(3):
+        y = 1.0 + step * (plate[1] - 2.0) / 2
+        sketch.device("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 3},
+                      width - RING / 2 - 0.105, y - 0.5)
+
+    # VSS reaches the channel at the ring's left side
+    vss = sketch.tracks["VSS"]
+    sketch.square("via1", RING / 2, vss, 0.19)
+    sketch.taps["VSS"].append(RING / 2)
+
+    sketch.draw_tracks(ports, RING + 0.4)
+
+    ring(sketch, 0, 0, width, height)
+    sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
+
+    return sketch.finish()
+
+
+CELLS = {"bias_gen": draw_bias_gen, "ripple_amp": draw_ripple_amp, "refbuf": draw_refbuf}
 
 
 def main():
