@@ -477,8 +477,9 @@ def draw_ripple_amp(layout):
     devices = read_netlist("ripple_amp")
     sketch = Sketch(layout, "ripple_amp")
 
-    track_nets = ["VSS", "VIN", "INJ", "REP", "REP_CASC", "RIP_CASC", "RIP3", "REP3", "RIP2", "REP2", "RIP1",
-                  "REP1", "PCAS", "NBIAS", "VBR"]
+    # INJ between the return devices and VSS, away from VIN, which would couple straight into the injection
+    track_nets = ["INJ", "VSS", "REP", "REP_CASC", "RIP_CASC", "RIP3", "REP3", "RIP2", "REP2", "RIP1", "REP1",
+                  "PCAS", "VIN", "NBIAS", "VBR"]
     ports = ["INJ", "PCAS", "NBIAS", "VBR"]
 
     # The transconductor and the replica share one centroid level by level, the cascodes likewise.
