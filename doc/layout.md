@@ -1,8 +1,8 @@
 # Core layout
 
-The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which has KLayout's Python module and runs the kit's SG13_dev PCells (nmos, pmos, rppd). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and a start-up row on the extracted netlist), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
+The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which has KLayout's Python module and runs the kit's SG13_dev PCells (nmos, pmos, rppd). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and rows for start-up, the buffer's phase margin and PSR at 1 MHz on the extracted netlists), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
 
-So far bias_gen and refbuf are drawn.
+So far bias_gen, ripple_amp and refbuf are drawn.
 
 ![bias_gen](bias_gen.png)
 
@@ -30,6 +30,33 @@ Ports are labelled on the metal that carries them (pin and text layers 8/2 and 8
 Every extra rppd unit adds the model's two end resistances of about 70 Ohm each at w = 0.5 um. The 25 units of XRNC are about 3.4 kOhm above the 80 kOhm one-piece resistor, so the sink under NCAS gets about 9 mV more headroom than in the schematic, and PCAS moves by about 6 mV (bias_dc at tt, layout against schematic). Fewer and longer units would cut this at the cost of a taller cell.
 
 In the cell as drawn, the tracks of PCAS and PBIAS run next to each other (9.4 fF between them), and VBR carries 14 fF in all, which moves the VBR tracking corner from 8.90 to 8.76 MHz at tt (bias_dc).
+
+## ripple_amp
+
+| Item | Value |
+|---|---|
+| Size | 52.66 x 28.93 um (1523 um2) |
+| Transconductor and replica | each level k of the stack as XRIPk XRIPk XREPk XRIPk XRIPk, so the replica finger sits on the centroid of its four transconductor fingers, the four levels side by side and one dummy on VIN at each end of the stack |
+| Cascodes | XRIPC and XREPC in the same pattern, right of the stack |
+| Return | XRET1 XRET2 XRD XRET3 XRET4 with one dummy on VSS at each end, then XRCAP |
+| Tracking capacitor | XCBR in the lower right corner, its bottom plate on the ring, its top plate reached from the end of the VBR track through a Metal2 to TopMetal1 stack |
+| Ports | VIN and VSS on Metal1, INJ, PCAS, NBIAS and VBR on Metal2 tracks at the left edge |
+
+The 12 um return devices would make a row of about 95 um, so we turn them a quarter: the channel length stands upright, the source runs down to the ring and the drain rises to the channel from the top. The gate head sits on the right side at the drain end, 0.3 um off the active, because the drain's Metal1 covers the whole width of the turned finger. XRCAP is drawn upright as in the other cells and sets the height of the NMOS row.
+
+NBIAS reaches no device in this block. It is drawn as a short labelled piece of Metal2, which LVS matches to the unconnected port of the schematic.
+
+Extraction adds 137 fF of wiring in all. VBR carries 29 fF, most of it to VIN and to the internal nodes of the stack, which move with VIN and barely change VIN minus VBR below the tracking corner. The 6 fF to VSS lowers the tracking corner by about 1.3%. INJ carries 15 fF (6.8 fF to VSS, 3.2 fF to REP) and REP 47 fF, which is small beside the 2.9 pF of XRCAP. The first track order put INJ next to the VIN track (8.6 fF), which added an in-phase current at INJ and raised the injection by 0.3 dB. INJ now sits between the return devices and VSS, away from VIN. What is left raises VBUF/VIN at 1 MHz by about 0.2 dB at every corner checked, so the corners that under-injected gain depth and those that over-injected lose some.
+
+| Corner | psr schematic | psr drawn | depth schematic | depth drawn |
+|---|---|---|---|---|
+| tt | -53.0 | -50.5 | 29.0 | 26.5 |
+| ss_hot | -39.6 | -40.6 | 18.8 | 19.8 |
+| ff_hot | -44.8 | -45.4 | 21.8 | 22.3 |
+| sb_hot | -36.5 | -37.3 | 15.1 | 15.9 |
+| fw_cold | -41.2 | -40.3 | 16.1 | 15.1 |
+
+PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` (tt, ss_hot and ff_hot from `signoff/rapsrc.toml`, sb_hot and fw_cold from `benches/crossings_all.toml`). Depth is psr_quiet minus psr. The schematic column has bias_gen and refbuf drawn already. In the same setup 20 pF reads 0.04 to 0.06 dB lower. The vout_mismatch_3sigma row (regulation at ss_cold, 30 samples) reads 0.8841 to 0.9149 V with the drawn cell, against 0.8845 to 0.9163 V on the schematic. The nominal VOUT is the same to 10 uV, so the shift lies in the mismatch draws, which now fall on each finger separately. In `signoff run signoff/core.toml` the injection_psr_1mhz row reads -40.6 dB at worst (ss_hot) over tt, ss_hot and ff_cold.
 
 ## refbuf
 
