@@ -56,7 +56,7 @@ Extraction adds 137 fF of wiring in all. VBR carries 29 fF, most of it to VIN an
 | sb_hot | -36.5 | -37.3 | 15.1 | 15.9 |
 | fw_cold | -41.2 | -40.3 | 16.1 | 15.1 |
 
-PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` (tt, ss_hot and ff_hot from `signoff/rapsrc.toml`, sb_hot and fw_cold from `benches/crossings_all.toml`). Depth is psr_quiet minus psr. The schematic column has bias_gen and refbuf drawn already. In the same setup 20 pF reads 0.04 to 0.06 dB lower. The vout_mismatch_3sigma row (regulation at ss_cold, 30 samples) reads 0.8841 to 0.9149 V with the drawn cell, against 0.8845 to 0.9163 V on the schematic. The nominal VOUT is the same to 10 uV, so the shift lies in the mismatch draws, which now fall on each finger separately. In `signoff run signoff/core.toml` the injection_psr_1mhz row reads -40.6 dB at worst (ss_hot) over tt, ss_hot and ff_cold.
+PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` (tt, ss_hot and ff_hot from `signoff/rapsrc.toml`, sb_hot and fw_cold from `benches/crossings_all.toml`). Depth is psr_quiet minus psr. The schematic column has bias_gen and refbuf drawn already. In the same setup 20 pF reads 0.04 to 0.06 dB lower. The vout_mismatch_3sigma row (regulation at ss_cold, 30 samples) reads 0.8841 to 0.9149 V with the drawn cell, against 0.8845 to 0.9163 V on the schematic. The nominal VOUT is the same to 10 uV, so the shift lies in the mismatch draws, which now fall on each finger separately. The psr_mismatch row (psr at ff_hot, 30 samples) reads -42.9 dB at worst, against -42.6 dB on the schematic. In `signoff run signoff/core.toml` the injection_psr_1mhz row reads -40.6 dB at worst (ss_hot) over tt, ss_hot and ff_cold.
 
 ## refbuf
 
