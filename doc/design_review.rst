@@ -1,16 +1,22 @@
 Design review
 =============
 
-The table keeps the faults found in the plan before any circuit was designed (findings 1 to 9) and
-the case found in a second reading of the plan (finding 10). Each finding gives the failing case
-that was worked through the plan, its severity, the fix, and the run that covers it with that run's
-figure. Unless a row says otherwise, figures come from the schematic netlists (no layout exists yet)
-and from one of two kinds of run on 2026-12-23:
+The table keeps the faults found in the plan before any circuit was designed (findings 1 to 9),
+the case found in a second reading of the plan (4a, which extends finding 4), and the faults found
+in the review of the built circuit (findings 10, 12, 13 and 14, and the review's items B3 and B4,
+which have no number there). Finding 11 concerns the model and enters with it. Each finding gives
+the failing case that was worked through the plan or the netlists, its severity, the fix, and the
+run that covers it with that run's figure. Figures in findings 1 to 9 and 4a come from the
+schematic netlists, from one of two kinds of run on 2026-12-23:
 
 * the sign-off run, ``signoff run signoff/rapsrc.toml`` (every corner, both load capacitances), whose
   table is in the README;
 * a diagnostic run of one bench, ``signoff sim signoff/rapsrc.toml BENCH --corner CORNER`` with the
   parameters given in the row.
+
+Figures in findings 10 to 14, B3 and B4 come from diagnostic runs on 2026-12-24, with bias_gen,
+ripple_amp and refbuf drawn and extracted and error_amp on its schematic unless the row says
+otherwise. The crossing corners are defined in ``benches/crossings_all.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +106,7 @@ and from one of two kinds of run on 2026-12-23:
        last at most 10 us, and CI prints each bench's time.
      - The sign-off run took about 70 s on 8 cores. The timed run at ss_cold on the extracted
        netlist waits for the layout and is pending.
-   * - 10
+   * - 4a
      - high
      - With beta gm1 of 80 uS and a crossover near 5 MHz, the loop through Cc broken at GATE keeps
        about 27 degrees at 5 mA with either load capacitance, a series resistor alone mends only 20
@@ -111,3 +117,67 @@ and from one of two kinds of run on 2026-12-23:
      - loop worst 47.7 degrees over every corner and case (sign-off run). The crossover at 5 mA is
        1.2 to 2.4 MHz, a little under the plan's 2 MHz at tt and below it hot, which was kept to hold
        the margin at ff_cold.
+   * - 10
+     - high
+     - PSR at 1 MHz was -30.4 dB at slow MOS, 105 C, bcs passives, 5 mA (sb_hot), and the
+       cancellation depth 9.1 dB, while ss_hot (wcs passives) read -40.0 dB. The native path moved
+       by less than 1 dB. The DC return's filter of rhigh against a MOS gate set 25 degrees of the
+       injection's lead and moved 11 degrees between res wcs and bcs, and the L 2u transconductor
+       did not follow the L 0.5u VBR diode over temperature.
+     - The transconductor and its replica are stacks of L 0.5u fingers like the VBR diode, the DC
+       return's corner is gm of a long NMOS diode against an NMOS capacitor with no resistor, and
+       the VBR capacitor stays a MIM like the damping capacitor that carries most of the native
+       term (``doc/failures/ripple_amp-tracking.md``). Both crossing directions are rows of
+       ``signoff/crossings.toml``.
+     - psr and psr_quiet at the 5 corners and 8 crossings, 5 mA, 1.2 V, 200 pF, schematic
+       ripple_amp: worst -36.5 dB and 15.1 dB of depth (sb_hot), fw_cold -41.2 dB. With ripple_amp
+       drawn: sb_hot -37.3 dB (15.9 dB deep), fw_cold -40.3 dB (15.1 dB deep).
+   * - 12
+     - medium
+     - The 30 samples at ss_cold spanned 0.884 to 0.914 V with a sigma near 8 mV, so mean plus and
+       minus three sigma did not fit 0.9 V +-2%.
+     - The error amplifier's folding sinks at nine times the area and the ripple amplifier's DC
+       return rebuilt from 18 to 72 um2 devices, found by a Pelgrom budget (``doc/offset.md``).
+       Wider error amplifier pairs were tried and dropped, because they cost phase margin or PSR
+       (``doc/failures/vout-mismatch-spread.md``). Our own rows vout_mismatch_3sigma and
+       psr_mismatch.
+     - regulation at ss_cold, 1.08 V, 5 mA, 30 samples: 0.8841 to 0.9149 V for mean plus and minus
+       three sigma, sigma about 5.1 mV, nominal 0.89934 V (0.7 mV of systematic error). The sigma of
+       5 mV is missed by about 0.1 to 0.3 mV, within the sampling error of 30 samples. buffer_pm at
+       ff_cold 52.9 degrees. psr at ff_hot, 30 samples: worst -42.9 dB.
+   * - 13
+     - medium
+     - The depth budget did not add up: gain within 30% and phase within 17 degrees gives 7 to 8 dB,
+       and the native path is -21 dB, so -30 dB needs more than 9 dB of depth.
+     - Depth of 13 dB at every corner, crossing and sample, resting on the tracking of finding 10.
+     - psr against psr_quiet at 13 corners (table in ``doc/failures/ripple_amp-tracking.md``): at
+       least 15.1 dB (sb_hot) on the schematic ripple_amp, 15.1 dB (fw_cold) drawn. Under mismatch
+       the worst PSR at ff_hot is -42.9 dB against a quiet path near -23 dB.
+   * - 14
+     - medium
+     - Rows on a drawn block alone could not be built as first asked. buffer_loop held INJ with an
+       ideal servoed sink and ideal bias sources and measured across a 0.6 kOhm test resistor, and a
+       deck cannot cut a wire of an extracted netlist.
+     - Each row of ``signoff/core.toml`` runs the whole regulator with the drawn blocks: start-up
+       for bias_gen, buffer margin for refbuf, injection PSR for ripple_amp, booster margin for
+       error_amp. refbuf's loop opens at the VBUF and BUF_FB pair of rapsrc_open, and the test
+       resistor is gone.
+     - ``signoff run signoff/core.toml``: buffer_pm 54.4, 57.3 and 52.9 degrees at tt, ss_hot and
+       ff_cold on the extracted refbuf, injection_psr_1mhz -40.6 dB at worst (ss_hot).
+   * - B3
+     - medium
+     - The two gain boosters in error_amp and the regulated cascode under VBR are feedback loops,
+       and no bench gave their margin. The regulated cascode had 41.8 degrees at 226 MHz.
+     - Port pairs for each loop (``doc/pins.md``), the bench inner_loops with a Tian probe at each,
+       and a 4u/4u NMOS gate capacitor that sets the regulated cascode's dominant pole
+       (``doc/failures/bias_gen-cascode-loop.md``). The locked row inner_loop_pm.
+     - inner_loops at the five corners, both ranges: worst 89.1 degrees (ss_hot, low range).
+   * - B4
+     - low
+     - Two benches and the sizing script named the kit by a fixed machine path, and the fixture
+       drove RANGE_HIGH from a controlled source with no source impedance.
+     - Benches include the netlists by relative path and take the kit from the sign-off, the sizing
+       script stops with a clear error when PDK_ROOT is unset, and RANGE_HIGH is driven from VIN or
+       ground through a source impedance of 1 kOhm.
+     - bias_dc and bias_start run through ``signoff sim`` like every bench. range_switch at every
+       corner: the worst VOUT is in the README.
