@@ -63,3 +63,4 @@ crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings_all.toml $$bench --corner $$corner --samples 0 2>&1 | grep -E "^($$bench|row) "; \
 	done; done | tee build/crossings.txt
+	$(PYTHON) -m measure.crossings build/crossings.txt | tee build/crossings.md
