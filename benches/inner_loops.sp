@@ -2,6 +2,14 @@
 .include benches/fixture.inc
 .include netlist/rapsrc.spice
 
+* blocks; a sign-off that lists a drawn block puts its extracted netlist in place of the copy here
+.include netlist/bias_gen.spice
+.include netlist/ripple_amp.spice
+.include netlist/refbuf.spice
+.include netlist/error_amp.spice
+.include netlist/pass_device.spice
+.include netlist/divider.spice
+
 Vsup sup 0 {vdd}
 Rload vout 0 18k
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr vbuf vbuf

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """rapsrc core cells from the kit's PCells, one GDS per cell in build/layout/ (run with $PYTHON_EXE)."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -242,8 +243,8 @@ def ring(sketch, x1, y1, x2, y2):
         sketch.square("cont", x2 - middle, y, 0.16)
 
 
-def resistor_bank(sketch, params, units, x, y, ends_up):
-    """Series rppd units side by side, bodies from y upward, joined end to end in Metal1.
+def resistor_bank(sketch, params, units, x, y, ends_up, pcell="rppd"):
+    """Series rppd (or rhigh) units side by side, bodies from y upward, joined end to end in Metal1.
 
     Returns the end pads of the first and last unit as (left, right, bottom pad y1, y2, top pad y1, y2).
     The chain starts at the top of the first unit when ends_up, else at its bottom.
@@ -252,7 +253,7 @@ def resistor_bank(sketch, params, units, x, y, ends_up):
     unit = {"w": params["w"], "l": f"{length:.3f}u", "b": "0"}
     pads = []
     for index in range(units):
-        layer_box = sketch.device("rppd", unit, x + index * RES_PITCH - 0.2, y - 0.61)
+        layer_box = sketch.device(pcell, unit, x + index * RES_PITCH - 0.2, y - 0.61)
         metal = layer_box("m1")
         pads.append((metal.left, metal.right, metal.bottom, metal.bottom + 0.3, metal.top - 0.3, metal.top))
     for index in range(units - 1):
@@ -438,7 +439,269 @@ def draw_refbuf(layout):
     return sketch.finish()
 
 
-CELLS = {"bias_gen": draw_bias_gen, "refbuf": draw_refbuf}
+SHORT = 0.6
+
+
+def short_nmos(sketch, finger, x, top):
+    """An NMOS too short for three stubs side by side, with its gate contact moved past the drain.
+
+    Returns the x of the next finger.
+    """
+    model, drain, gate, source, params = finger
+    layer_box = sketch.device("nmos", {"w": params["w"], "l": params["l"], "ng": "1"},
+                              x, top - max(um(params["w"]), 0.3), anchor="activ")
+    active, poly = layer_box("activ"), layer_box("poly")
+    contact = (active.right + 0.45, active.top + 0.425)
+    sketch.box("poly", poly.left, active.top, poly.right, active.top + 0.6)
+    sketch.box("poly", poly.left, active.top + 0.25, contact[0] + 0.15, active.top + 0.6)
+    sketch.square("cont", *contact, 0.16)
+    for side, net in ((active.left + 0.15, source), (active.right - 0.15, drain)):
+        if net == "VSS":
+            sketch.box("m1", side - 0.08, RING, side + 0.08, active.bottom + 0.1)
+        else:
+            sketch.rise(side, active.top - 0.1, net)
+    sketch.rise(contact[0], contact[1] - 0.13, gate)
+    return active.right + SHORT + GAP
+
+
+def short_pmos(sketch, finger, x, base, rail_net, rail):
+    """The PMOS counterpart of short_nmos, with its gate toward the channel."""
+    model, drain, gate, source, params = finger
+    layer_box = sketch.device("pmos", {"w": params["w"], "l": params["l"], "ng": "1"}, x, base, anchor="activ")
+    active, poly = layer_box("activ"), layer_box("poly")
+    contact = (active.right + 0.45, active.bottom - 0.425)
+    sketch.box("poly", poly.left, active.bottom - 0.6, poly.right, active.bottom)
+    sketch.box("poly", poly.left, active.bottom - 0.6, contact[0] + 0.15, active.bottom - 0.25)
+    sketch.square("cont", *contact, 0.16)
+    for side, net in ((active.left + 0.15, source), (active.right - 0.15, drain)):
+        if net == rail_net:
+            sketch.box("m1", side - 0.08, active.top - 0.1, side + 0.08, rail)
+        else:
+            sketch.stack(side, active.bottom + 0.2)
+            sketch.drop(side, active.bottom + 0.2, net)
+    sketch.stack(*contact)
+    sketch.drop(*contact, gate)
+    return active.right + SHORT + GAP
+
+
+def is_short(finger):
+    return um(finger[4]["l"]) < 0.3
+
+
+def mixed_nmos_row(sketch, row, x, top):
+    """nmos_row that also takes short fingers."""
+    for finger in row:
+        x = short_nmos(sketch, finger, x, top) if is_short(finger) else nmos_row(sketch, [finger], x, top)
+    return x
+
+
+def mixed_pmos_row(sketch, row, x, base, rail_net, rail):
+    """pmos_row that also takes short fingers."""
+    for finger in row:
+        if is_short(finger):
+            x = short_pmos(sketch, finger, x, base, rail_net, rail)
+        else:
+            x = pmos_row(sketch, [finger], x, base, rail_net, rail)
+    return x
+
+
+def row_span(row):
+    """Length that mixed_nmos_row or mixed_pmos_row takes for these fingers."""
+    return sum(um(finger[4]["l"]) + 0.68 + GAP + (SHORT if is_short(finger) else 0) for finger in row)
+
+
+def interleave(first, second):
+    """Two equal lists of fingers as ABBA ABBA ..."""
+    first, second = list(first), list(second)
+    if len(first) != len(second) or len(first) % 2:
+        raise ValueError("ABBA needs two equal and even finger counts")
+    return [first.pop() if letter == "A" else second.pop() for letter in "ABBA" * (len(first) // 2)]
+
+
+def dummy(finger, net):
+    return (finger[0], net, net, net, finger[4])
+
+
+def plate_via(sketch, bottom, top, x, y, columns=1, rows=1):
+    """Via stack centred on (x, y)."""
+    params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+    variant = sketch.layout.create_cell("via_stack", "SG13_dev", params)
+    box = variant.dbbox()
+    sketch.device("via_stack", params, x - box.width() / 2, y - box.height() / 2)
+
+
+def draw_error_amp(layout):
+    devices = read_netlist("error_amp")
+    sketch = Sketch(layout, "error_amp")
+
+    track_nets = ["VSS", "NBIAS", "SINK_IN_B2", "SINK_OUT_B2", "SINK_IN_A2", "SINK_OUT_A2", "SINK_IN_B1",
+                  "SINK_OUT_B1", "SINK_IN_A1", "SINK_OUT_A1", "SINK_LEG_IN", "SINK_LEG_OUT", "BOOST_IN_GATE",
+                  "FOLD_IN", "FOLD_OUT", "BOOST_OUT_GATE", "GATE", "SINK_ON", "TAIL_ON", "DAMP", "RANGE_LOW",
+                  "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "BOOST_IN_DRIVE", "PBIAS", "BOOST_OUT_DRIVE",
+                  "VIN", "PCAS", "MIRROR", "LOAD_IN", "LOAD_OUT", "TAIL", "TAIL_LEG", "FB", "VBUF", "BIAS_OK",
+                  "NCAS"]
+    ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
+             "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
+
+    def one(name, count=None):
+        return fingers(devices, name, count)
+
+    # folding sinks, each stage ABBA, the main legs between their own dummies
+    # The main legs have three fingers a side in the netlist; two of the same total width make ABBA possible.
+    legs = [interleave(one(f"XS1B{stage}"), one(f"XS2B{stage}")) for stage in (3, 2, 1)]
+    mains = [interleave(one(f"XS1A{stage}", 2), one(f"XS2A{stage}", 2)) for stage in (3, 2, 1)]
+    sinks = ([dummy(legs[0][0], "VSS")] + sum(legs, []) + [dummy(mains[0][0], "VSS")] + sum(mains, [])
+             + [dummy(mains[0][0], "VSS")])
+
+    # The soft-switch MOS capacitors are drawn as one finger each, which halves their length in the row.
+    switch_fingers = one("XSC", 1) + one("XTC", 1) + one("XRI1") + one("XB1") + one("XB2")
+    cascode_fingers = one("XSS1") + one("XSS2") + one("XC1") + one("XC2")
+
+    # PMOS wells, left to right
+    wells = [
+        ("VIN", one("XBL1") + one("XBL2") + one("XFS1") + one("XFS2") + one("XT1") + one("XT2") + one("XTS")
+         + one("XRI2") + [dummy(one("XL1")[0], "VIN")] + interleave(one("XL1"), one("XL2"))
+         + [dummy(one("XL1")[0], "VIN")]),
+        ("SHIFT_IN", one("XF1")),
+        ("SHIFT_OUT", one("XF2")),
+        ("TAIL", common_centroid(devices, "XM1", "XM2", "TAIL")),
+        ("VIN", one("XLC1") + one("XLC2") + one("XOFF")),
+    ]
+
+    # rhigh banks with both ends up, units as long as the NMOS row is tall
+    tallest = max(um(finger[4]["w"]) for finger in switch_fingers + sinks + cascode_fingers)
+    bank_low = RING + 1.6
+    units = 2 * math.ceil(um(devices["XSR"][2]["l"]) / (2 * (tallest - 0.43)))
+    unit_length = um(devices["XSR"][2]["l"]) / units
+
+    # vertical plan, from the ring up
+    channel = max(bank_low + unit_length + 0.43, RING + 1.2 + tallest + 0.4) + 0.7
+    nmos_top = channel - 1.1
+    for index, net in enumerate(track_nets):
+        sketch.tracks[net] = channel + index * TRACK_PITCH
+    channel_top = channel + (len(track_nets) - 1) * TRACK_PITCH
+    pmos_base = channel_top + 1.1
+    pmos_top = pmos_base + max(um(finger[4]["w"]) for _, row in wells for finger in row)
+    rail = pmos_top + 0.9
+
+    # booster capacitors over the rhigh banks at the left, their VSS plates on the ring
+    booster_caps = {"XBC1": "BOOST_IN_DRIVE", "XBC2": "BOOST_OUT_DRIVE"}
+    side = um(devices["XBC1"][2]["w"]) + 1.2
+    first_via = RING + 1.2
+    plate_x = first_via + 0.95
+    for index, (name, net) in enumerate(booster_caps.items()):
+        params = devices[name][2]
+        layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, plate_x, 0, anchor="m5")
+        top_plate = layer_box("tm1")
+        via_x = first_via if index == 0 else plate_x + side + 0.95
+        y = sketch.tracks[net]
+        plate_via(sketch, "Metal2", "TopMetal1", via_x, y, 2, 2)
+        sketch.taps[net] = [via_x]
+        if index == 0:
+            sketch.box("tm1", via_x - 0.82, y - 0.82, top_plate.left + 1.0, y + 0.82)
+        else:
+            sketch.box("tm1", top_plate.right - 1.0, y - 0.82, via_x + 0.82, y + 0.82)
+        for step in range(4):
+            plate_via(sketch, "Metal1", "Metal5", plate_x + 3 + step * (side - 6) / 3, RING / 2, 3, 1)
+        plate_x += side + 0.6
+    rows_left = plate_x - 0.6 + 0.95 + 0.82 + 1.2
+
+    # XSR and XTR under the capacitors
+    bank_x = first_via + 2.0
+    for name in ("XSR", "XTR"):
+        model, (start, end, _), params = devices[name]
+        pads = resistor_bank(sketch, params, units, bank_x, bank_low, True, pcell="rhigh")
+        for pad, net in zip(pads, (start, end)):
+            sketch.rise((pad[0] + pad[1]) / 2, pad[4], net)
+        bank_x += units * RES_PITCH + 0.8
+
+    # NMOS row: switches, folding sinks, cascodes
+    x = mixed_nmos_row(sketch, switch_fingers, rows_left, nmos_top)
+    ground = x - GAP / 2
+    sketch.box("m1", ground - 0.08, RING, ground + 0.08, sketch.tracks["VSS"])
+    sketch.via1(ground, sketch.tracks["VSS"])
+    sketch.taps.setdefault("VSS", []).append(ground)
+    x = mixed_nmos_row(sketch, sinks, x, nmos_top)
+    cascodes_left = x
+    x = mixed_nmos_row(sketch, cascode_fingers, x, nmos_top)
+    cascodes_right = x
+
+    # gate damping resistor, turned at the end of the row
+    model, (first, second, _), params = devices["XRD"]
+    layer_box = sketch.device("rppd", {"w": params["w"], "l": params["l"], "b": "0"},
+                              x + 0.4, nmos_top - 1.4, rotation=90)
+    metal = layer_box("m1")
+    sketch.rise(metal.left + 0.15, metal.top, first)
+    sketch.rise(metal.right - 0.15, metal.top, second)
+    nmos_right = metal.right
+
+    # PMOS row, placed so the load cascodes end over the NMOS cascodes
+    span = sum(row_span(row) for _, row in wells) + (len(wells) - 1) * (WELL_SPACE + 0.8)
+    x = max(rows_left, cascodes_right - span)
+    vin_strips = []
+    for index, (net, row) in enumerate(wells):
+        left = x
+        right = mixed_pmos_row(sketch, row, left, pmos_base, net, rail)
+        well(sketch, left - 0.8, right, pmos_base - 0.6, rail)
+        sketch.box("psd", left - 0.18, pmos_base - 0.3, right - GAP + 0.18, pmos_top + 0.3)
+        if net == "VIN":
+            vin_strips.append((left - 0.4, right - 0.4))
+        if index == 0 or net != "VIN":
+            sketch.stack(left - 0.2, rail)
+            sketch.drop(left - 0.2, rail, net)
+        x = right + WELL_SPACE + 0.8
+    pmos_right = right
+
+    # FOLD_OUT into XCC, whose bottom plate is VOUT
+    fold = sketch.tracks["FOLD_OUT"]
+    fold_x = max(nmos_right, pmos_right) + 1.0 + 0.82
+    plate_via(sketch, "Metal2", "TopMetal1", fold_x, fold, 2, 2)
+    sketch.taps["FOLD_OUT"].append(fold_x)
+    params = devices["XCC"][2]
+    compensation_x = fold_x + 0.95
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, compensation_x, 0.3, anchor="m5")
+    top_plate = layer_box("tm1")
+    bottom_plate = layer_box("m5")
+    sketch.box("tm1", fold_x - 0.82, fold - 0.82, top_plate.left + 1.0, fold + 0.82)
+    vout = sketch.tracks["VOUT"]
+    plate_via(sketch, "Metal2", "Metal5", bottom_plate.left + 0.45, vout, 2, 2)
+    sketch.taps["VOUT"] = [bottom_plate.left + 0.45]
+
+    # DAMP into XCD, whose bottom plate is VIN
+    damp = sketch.tracks["DAMP"]
+    damp_x = bottom_plate.right + 1.8
+    plate_via(sketch, "Metal2", "TopMetal1", damp_x, damp, 2, 2)
+    sketch.taps["DAMP"].append(damp_x)
+    params = devices["XCD"][2]
+    side = um(params["w"]) + 1.2
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, damp_x + 0.95,
+                              max(0.3, rail + 1.6 - side), anchor="m5")
+    top_plate = layer_box("tm1")
+    damping_plate = layer_box("m5")
+    sketch.box("tm1", damp_x - 0.82, damp - 0.82, top_plate.left + 1.0, damp + 0.82)
+
+    # VIN bus above the strips, on to the XCD bottom plate
+    bus = rail + 0.8
+    for left, right in vin_strips:
+        sketch.box("m1", left, rail, right, bus + 0.15)
+    sketch.box("m1", vin_strips[0][0], bus - 0.15, damping_plate.left + 0.6, bus + 0.15)
+    plate_via(sketch, "Metal1", "Metal5", damping_plate.left + 0.3, bus, 1, 3)
+    sketch.label("m1", "VIN", vin_strips[0][0], rail - 0.3, vin_strips[0][0] + 1.0, rail + 0.3)
+
+    # NCAS has no device inside the cell, so its port is a short labelled piece of track
+    sketch.taps["NCAS"] = [rows_left + 1.0]
+
+    sketch.draw_tracks(ports, math.inf)
+
+    width = damping_plate.right + 0.3
+    height = max(rail + 0.5 + 0.8 + RING, bottom_plate.top + 0.3)
+    ring(sketch, 0, 0, width, height)
+    sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
+
+    return sketch.finish()
+
+
+CELLS = {"bias_gen": draw_bias_gen, "refbuf": draw_refbuf, "error_amp": draw_error_amp}
 
 
 def main():
