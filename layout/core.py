@@ -534,12 +534,13 @@ def draw_error_amp(layout):
     devices = read_netlist("error_amp")
     sketch = Sketch(layout, "error_amp")
 
-    track_nets = ["VSS", "NBIAS", "SINK_IN_B2", "SINK_OUT_B2", "SINK_IN_A2", "SINK_OUT_A2", "SINK_IN_B1",
-                  "SINK_OUT_B1", "SINK_IN_A1", "SINK_OUT_A1", "SINK_LEG_IN", "SINK_LEG_OUT", "BOOST_IN_GATE",
-                  "FOLD_IN", "FOLD_OUT", "BOOST_OUT_GATE", "GATE", "SINK_ON", "TAIL_ON", "DAMP", "RANGE_LOW",
-                  "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "BOOST_IN_DRIVE", "PBIAS", "BOOST_OUT_DRIVE",
-                  "VIN", "PCAS", "MIRROR", "LOAD_IN", "LOAD_OUT", "TAIL", "TAIL_LEG", "FB", "VBUF", "BIAS_OK",
-                  "NCAS"]
+    # GATE and the folding nodes sit next to the NMOS row and the load nets next to the PMOS row, which keeps
+    # the stubs that run side by side with theirs short.
+    track_nets = ["GATE", "NBIAS", "BOOST_OUT_GATE", "BOOST_IN_GATE", "FOLD_OUT", "VSS", "FOLD_IN", "SINK_LEG_OUT",
+                  "SINK_LEG_IN", "SINK_OUT_A1", "SINK_IN_A1", "SINK_OUT_B1", "SINK_IN_B1", "SINK_OUT_A2",
+                  "SINK_IN_A2", "SINK_OUT_B2", "SINK_IN_B2", "SINK_ON", "TAIL_ON", "DAMP", "RANGE_LOW", "VOUT",
+                  "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "BOOST_IN_DRIVE", "PBIAS", "BOOST_OUT_DRIVE", "VIN",
+                  "TAIL_LEG", "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
     ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
              "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
 
