@@ -30,3 +30,33 @@ Ports are labelled on the metal that carries them (pin and text layers 8/2 and 8
 Every extra rppd unit adds the model's two end resistances of about 70 Ohm each at w = 0.5 um. The 25 units of XRNC are about 3.4 kOhm above the 80 kOhm one-piece resistor, so the sink under NCAS gets about 9 mV more headroom than in the schematic, and PCAS moves by about 6 mV (bias_dc at tt, layout against schematic). Fewer and longer units would cut this at the cost of a taller cell.
 
 In the cell as drawn, the tracks of PCAS and PBIAS run next to each other (9.4 fF between them), and VBR carries 14 fF in all, which moves the VBR tracking corner from 8.90 to 8.76 MHz at tt (bias_dc).
+
+## error_amp
+
+error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row along a channel of 39 tracks. Its four MIM capacitors sit at the two ends, so the rows stay short enough for the folding nodes and the output to be wired in one place.
+
+| Item | Value |
+|---|---|
+| Size | 483.77 x 63.80 um (30865 um2) |
+| Input pair | XM1 and XM2 as ABBA ABBA ABBA ABBA with a TAIL dummy at each end, in their own n-well on TAIL |
+| Folding sinks | every series stage ABBA. The high-range legs (XS1B, XS2B) run from a VSS dummy to the main legs, and the main legs (XS1A, XS2A) sit between two VSS dummies |
+| Load mirror | XL1 and XL2 as ABBA with a VIN dummy at each end, followed by XLC1 and XLC2 side by side |
+| Cascodes and boosters | XC1 and XC2 side by side under XLC1 and XLC2. XB1 and XB2, XBL1 and XBL2, XFS1 and XFS2 are placed as pairs, and XF1 and XF2 get two equal n-wells on SHIFT_IN and SHIFT_OUT |
+| Resistors | XSR and XTR as 32 rhigh units of 9.375 um each, XRD in one piece, turned at the end of the NMOS row |
+| Capacitors | XBC1 and XBC2 at the left end over the rhigh banks, bottom plates on the VSS ring. XCC right of the output end, then XCD with its bottom plate on the VIN bus |
+
+The main sinks have three fingers a side in the netlist. They are drawn as two fingers of 7.125 um, which keeps the width and makes ABBA possible. The MOS capacitors XSC and XTC are drawn as one finger of 10 um each. LVS accepts both.
+
+The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2 and XOFF) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
+
+The track order puts GATE, FOLD_OUT, FOLD_IN and the cascode gates next to the NMOS row, and the load nets, PCAS, FB and VBUF next to the PMOS row. A GATE stub then never runs for long beside the gate or source stub of the same cascode. With GATE in the middle of the channel, the extracted GATE wiring was 74 fF and the loop margin at ff_cold (200 pF, high range, 50 uA) 45.9 deg. Ports are labelled at the first tap of their track rather than at the left edge, so GATE, FB and VBUF carry no extra wire.
+
+| Port | Metal | Where |
+|---|---|---|
+| VIN | Metal1 | tie strip of the left n-well |
+| VSS | Metal1 | substrate ring, bottom left |
+| GATE, VOUT, FB, VBUF, RANGE_HIGH, BIAS_OK, PBIAS, NBIAS, PCAS | Metal2 | first tap of the track |
+| BOOST_IN_DRIVE, BOOST_IN_GATE, BOOST_OUT_DRIVE, BOOST_OUT_GATE | Metal2 | first tap of the track |
+| NCAS | Metal2 | a short piece of its own track, since nothing inside uses it |
+
+Magic extracts 1116 fF of wiring in the whole cell (signoff run of signoff/core.toml, pex). FOLD_OUT carries 82 fF in all, of which 29 fF is to VSS and 8 fF each to GATE and BOOST_OUT_GATE. GATE carries 44 fF, mostly to PCAS, LOAD_OUT and FOLD_OUT. On the extracted cell the phase margin at ff_cold is 46.4 deg against 47.4 deg on the schematic (loop, 200 pF, high range, 50 uA, probe at GATE).
