@@ -439,7 +439,8 @@ def draw_refbuf(layout):
     return sketch.finish()
 
 
-SHORT = 0.6
+# poly tab that carries a short device's gate contact past its drain
+GATE_TAB = 0.6
 
 
 def short_nmos(sketch, finger, x, top):
@@ -461,7 +462,7 @@ def short_nmos(sketch, finger, x, top):
         else:
             sketch.rise(side, active.top - 0.1, net)
     sketch.rise(contact[0], contact[1] - 0.13, gate)
-    return active.right + SHORT + GAP
+    return active.right + GATE_TAB + GAP
 
 
 def short_pmos(sketch, finger, x, base, rail_net, rail):
@@ -481,7 +482,7 @@ def short_pmos(sketch, finger, x, base, rail_net, rail):
             sketch.drop(side, active.bottom + 0.2, net)
     sketch.stack(*contact)
     sketch.drop(*contact, gate)
-    return active.right + SHORT + GAP
+    return active.right + GATE_TAB + GAP
 
 
 def is_short(finger):
@@ -507,7 +508,7 @@ def mixed_pmos_row(sketch, row, x, base, rail_net, rail):
 
 def row_span(row):
     """Length that mixed_nmos_row or mixed_pmos_row takes for these fingers."""
-    return sum(um(finger[4]["l"]) + 0.68 + GAP + (SHORT if is_short(finger) else 0) for finger in row)
+    return sum(um(finger[4]["l"]) + 0.68 + GAP + (GATE_TAB if is_short(finger) else 0) for finger in row)
 
 
 def interleave(first, second):
@@ -544,29 +545,29 @@ def draw_error_amp(layout):
     ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
              "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
 
-    def one(name, count=None):
+    def split(name, count=None):
         return fingers(devices, name, count)
 
     # folding sinks, each stage ABBA, the main legs between their own dummies
-    # The main legs have three fingers a side in the netlist; two of the same total width make ABBA possible.
-    legs = [interleave(one(f"XS1B{stage}"), one(f"XS2B{stage}")) for stage in (3, 2, 1)]
-    mains = [interleave(one(f"XS1A{stage}", 2), one(f"XS2A{stage}", 2)) for stage in (3, 2, 1)]
+    # The main legs have three fingers a side in the netlist. Two of the same total width make ABBA possible.
+    legs = [interleave(split(f"XS1B{stage}"), split(f"XS2B{stage}")) for stage in (3, 2, 1)]
+    mains = [interleave(split(f"XS1A{stage}", 2), split(f"XS2A{stage}", 2)) for stage in (3, 2, 1)]
     sinks = ([dummy(legs[0][0], "VSS")] + sum(legs, []) + [dummy(mains[0][0], "VSS")] + sum(mains, [])
              + [dummy(mains[0][0], "VSS")])
 
     # The soft-switch MOS capacitors are drawn as one finger each, which halves their length in the row.
-    switch_fingers = one("XSC", 1) + one("XTC", 1) + one("XRI1") + one("XB1") + one("XB2")
-    cascode_fingers = one("XSS1") + one("XSS2") + one("XC1") + one("XC2")
+    switch_fingers = split("XSC", 1) + split("XTC", 1) + split("XRI1") + split("XB1") + split("XB2")
+    cascode_fingers = split("XSS1") + split("XSS2") + split("XC1") + split("XC2")
 
     # PMOS wells, left to right
     wells = [
-        ("VIN", one("XBL1") + one("XBL2") + one("XFS1") + one("XFS2") + one("XT1") + one("XT2") + one("XTS")
-         + one("XRI2") + [dummy(one("XL1")[0], "VIN")] + interleave(one("XL1"), one("XL2"))
-         + [dummy(one("XL1")[0], "VIN")]),
-        ("SHIFT_IN", one("XF1")),
-        ("SHIFT_OUT", one("XF2")),
+        ("VIN", split("XBL1") + split("XBL2") + split("XFS1") + split("XFS2") + split("XT1") + split("XT2")
+         + split("XTS") + split("XRI2") + [dummy(split("XL1")[0], "VIN")] + interleave(split("XL1"), split("XL2"))
+         + [dummy(split("XL1")[0], "VIN")]),
+        ("SHIFT_IN", split("XF1")),
+        ("SHIFT_OUT", split("XF2")),
         ("TAIL", common_centroid(devices, "XM1", "XM2", "TAIL")),
-        ("VIN", one("XLC1") + one("XLC2") + one("XOFF")),
+        ("VIN", split("XLC1") + split("XLC2") + split("XOFF")),
     ]
 
     # rhigh banks with both ends up, units as long as the NMOS row is tall
