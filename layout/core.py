@@ -538,10 +538,10 @@ def draw_error_amp(layout):
     # GATE and the folding nodes sit next to the NMOS row and the load nets next to the PMOS row, which keeps
     # the stubs that run side by side with theirs short.
     track_nets = ["GATE", "NBIAS", "BOOST_OUT_GATE", "BOOST_IN_GATE", "FOLD_OUT", "VSS", "FOLD_IN", "SINK_LEG_OUT",
-                  "SINK_LEG_IN", "SINK_OUT_A1", "SINK_IN_A1", "SINK_OUT_B1", "SINK_IN_B1", "SINK_OUT_A2",
-                  "SINK_IN_A2", "SINK_OUT_B2", "SINK_IN_B2", "SINK_ON", "TAIL_ON", "DAMP", "RANGE_LOW", "VOUT",
-                  "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "BOOST_IN_DRIVE", "PBIAS", "BOOST_OUT_DRIVE", "VIN",
-                  "TAIL_LEG", "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
+                  "SINK_LEG_IN", "SINK_OUT_A1", "SINK_IN_A1", "SINK_OUT_B1", "BOOST_IN_DRIVE", "SINK_IN_B1",
+                  "SINK_OUT_A2", "BOOST_OUT_DRIVE", "SINK_IN_A2", "SINK_OUT_B2", "SINK_IN_B2", "SINK_ON", "TAIL_ON",
+                  "DAMP", "RANGE_LOW", "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "PBIAS", "VIN", "TAIL_LEG",
+                  "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
     ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
              "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
 
