@@ -49,7 +49,9 @@ The main sinks have three fingers a side in the netlist. They are drawn as two f
 
 The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2 and XOFF) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
 
-The track order puts GATE, FOLD_OUT, FOLD_IN and the cascode gates next to the NMOS row, and the load nets, PCAS, FB and VBUF next to the PMOS row. A GATE stub then never runs for long beside the gate or source stub of the same cascode. With GATE in the middle of the channel, the extracted GATE wiring was 74 fF and the loop margin at ff_cold (200 pF, high range, 50 uA) 45.9 deg. Ports are labelled at the first tap of their track rather than at the left edge, so GATE, FB and VBUF carry no extra wire.
+The track order puts GATE, FOLD_OUT, FOLD_IN and the cascode gates next to the NMOS row, and the load nets, PCAS, FB and VBUF next to the PMOS row. A GATE stub then never runs for long beside the gate or source stub of the same cascode. The booster outputs BOOST_IN_DRIVE and BOOST_OUT_DRIVE run between sink tracks, which only begin where the booster tracks end, so neither sees PBIAS or VIN beside it. Ports are labelled at the first tap of their track rather than at the left edge, so GATE, FB and VBUF carry no extra wire.
+
+The first draft had GATE in the middle of the channel and the booster outputs next to PBIAS and VIN. Its extracted GATE wiring was 74 fF, the loop margin at ff_cold 45.9 deg (200 pF, high range, 50 uA, probe at GATE) and the PSR at 1 MHz at ff_hot -32.9 dB, against 47.4 deg and -35.0 dB on the schematic. Most of the 2 dB came from about 10 fF of VIN and PBIAS beside BOOST_OUT_DRIVE and 8 fF of PBIAS beside BOOST_IN_DRIVE. Taking only those out of the extracted netlist, in a hand run of the psr deck at ff_hot, brought back 1.4 dB.
 
 | Port | Metal | Where |
 |---|---|---|
