@@ -61,4 +61,16 @@ The first draft had GATE in the middle of the channel and the booster outputs ne
 | BOOST_IN_DRIVE, BOOST_IN_GATE, BOOST_OUT_DRIVE, BOOST_OUT_GATE | Metal2 | first tap of the track |
 | NCAS | Metal2 | a short piece of its own track, since nothing inside uses it |
 
-Magic extracts 1116 fF of wiring in the whole cell (signoff run of signoff/core.toml, pex). FOLD_OUT carries 82 fF in all, of which 29 fF is to VSS and 8 fF each to GATE and BOOST_OUT_GATE. GATE carries 44 fF, mostly to PCAS, LOAD_OUT and FOLD_OUT. On the extracted cell the phase margin at ff_cold is 46.4 deg against 47.4 deg on the schematic (loop, 200 pF, high range, 50 uA, probe at GATE).
+Magic extracts 1098 fF of wiring in the whole cell (signoff run of signoff/core.toml, pex). FOLD_OUT carries 82 fF in all, of which 29 fF is to VSS and about 8 fF each to BOOST_OUT_GATE, GATE and VBUF. GATE carries 44 fF, mostly to PCAS, LOAD_OUT, FOLD_OUT and VSS.
+
+The rows below were simulated with the extracted error_amp, bias_gen and refbuf in signoff/rapsrc.toml, one bench at one corner. On the schematic the same loop row gives 47.4 deg and the same PSR row -35.0 dB.
+
+| Bench | Corner | Row | Extracted |
+|---|---|---|---|
+| loop | ff_cold | phase_margin | 46.4 deg |
+| loop | ss_hot | phase_margin | 53.6 deg |
+| psr | ff_hot | psr_1mhz | -34.3 dB |
+| psr | ff_hot | psr_mismatch, worst of 30 samples | -33.4 dB |
+| inner_loops | ff_cold | inner_loop_pm | 88.7 deg |
+| load_step | ss_hot | undershoot | 60.9 mV |
+| regulation (no mismatch samples) | ss_cold | vout_full_load, vout_light_load | 0.8993 V, 0.8995 V |
