@@ -1,8 +1,6 @@
 # Core layout
 
-The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which has KLayout's Python module and runs the kit's SG13_dev PCells (nmos, pmos, rppd). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and rows for start-up, the buffer's phase margin and PSR at 1 MHz on the extracted netlists), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
-
-So far bias_gen, ripple_amp and refbuf are drawn.
+The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which has KLayout's Python module and runs the kit's SG13_dev PCells (nmos, pmos, rppd). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and rows for start-up, the buffer's phase margin, PSR at 1 MHz and the boosters' phase margin on the extracted netlists), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
 
 ![bias_gen](bias_gen.png)
 
@@ -70,3 +68,47 @@ PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` 
 | Ports | VIN and VSS on Metal1, VREF, INJ, VBUF, FB and PBIAS on Metal2 tracks at the left edge |
 
 The drawn refbuf keeps the buffer's margin: buffer_pm reads 54.4, 57.3 and 52.9 degrees at tt, ss_hot and ff_cold on the extracted netlist (`signoff run signoff/core.toml`, 2026-12-24), against 55.0, 57.9 and 53.5 on the schematic.
+
+## error_amp
+
+error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row along a channel of 39 tracks. Its four MIM capacitors sit at the two ends, so the rows stay short enough for the folding nodes and the output to be wired in one place.
+
+| Item | Value |
+|---|---|
+| Size | 483.77 x 63.80 um (30865 um2) |
+| Input pair | XM1 and XM2 as ABBA ABBA ABBA ABBA with a TAIL dummy at each end, in their own n-well on TAIL |
+| Folding sinks | every series stage ABBA. The high-range legs (XS1B, XS2B) run from a VSS dummy to the main legs, and the main legs (XS1A, XS2A) sit between two VSS dummies |
+| Load mirror | XL1 and XL2 as ABBA with a VIN dummy at each end, followed by XLC1 and XLC2 side by side |
+| Cascodes and boosters | XC1 and XC2 side by side under XLC1 and XLC2. XB1 and XB2, XBL1 and XBL2, XFS1 and XFS2 are placed as pairs, and XF1 and XF2 get two equal n-wells on SHIFT_IN and SHIFT_OUT |
+| Resistors | XSR and XTR as 32 rhigh units of 9.375 um each, XRD in one piece, turned at the end of the NMOS row |
+| Capacitors | XBC1 and XBC2 at the left end over the rhigh banks, bottom plates on the VSS ring. XCC right of the output end, then XCD with its bottom plate on the VIN bus |
+
+The main sinks have three fingers a side in the netlist. They are drawn as two fingers of 7.125 um, which keeps the width and makes ABBA possible. The MOS capacitors XSC and XTC are drawn as one finger of 10 um each. LVS accepts both.
+
+The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2 and XOFF) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
+
+The track order puts GATE, FOLD_OUT, FOLD_IN and the cascode gates next to the NMOS row, and the load nets, PCAS, FB and VBUF next to the PMOS row. A GATE stub then never runs for long beside the gate or source stub of the same cascode. The booster outputs BOOST_IN_DRIVE and BOOST_OUT_DRIVE run between sink tracks, which only begin where the booster tracks end, so neither sees PBIAS or VIN beside it. Ports are labelled at the first tap of their track rather than at the left edge, so GATE, FB and VBUF carry no extra wire.
+
+The first draft had GATE in the middle of the channel and the booster outputs next to PBIAS and VIN. Its extracted GATE wiring was 74 fF, the loop margin at ff_cold 45.9 deg (200 pF, high range, 50 uA, probe at GATE) and the PSR at 1 MHz at ff_hot -32.9 dB, against 47.4 deg and -35.0 dB on the schematic. Most of the 2 dB came from about 10 fF of VIN and PBIAS beside BOOST_OUT_DRIVE and 8 fF of PBIAS beside BOOST_IN_DRIVE. Taking only those out of the extracted netlist, in a hand run of the psr deck at ff_hot, brought back 1.4 dB.
+
+| Port | Metal | Where |
+|---|---|---|
+| VIN | Metal1 | tie strip of the left n-well |
+| VSS | Metal1 | substrate ring, bottom left |
+| GATE, VOUT, FB, VBUF, RANGE_HIGH, BIAS_OK, PBIAS, NBIAS, PCAS | Metal2 | first tap of the track |
+| BOOST_IN_DRIVE, BOOST_IN_GATE, BOOST_OUT_DRIVE, BOOST_OUT_GATE | Metal2 | first tap of the track |
+| NCAS | Metal2 | a short piece of its own track, since nothing inside uses it |
+
+Magic extracts 1098 fF of wiring in the whole cell (signoff run of signoff/core.toml, pex). FOLD_OUT carries 82 fF in all, of which 29 fF is to VSS and about 8 fF each to BOOST_OUT_GATE, GATE and VBUF. GATE carries 44 fF, mostly to PCAS, LOAD_OUT, FOLD_OUT and VSS.
+
+The rows below were simulated with the extracted error_amp, bias_gen and refbuf in signoff/rapsrc.toml, one bench at one corner. On the schematic the same loop row gives 47.4 deg and the same PSR row -35.0 dB.
+
+| Bench | Corner | Row | Extracted |
+|---|---|---|---|
+| loop | ff_cold | phase_margin | 46.4 deg |
+| loop | ss_hot | phase_margin | 53.6 deg |
+| psr | ff_hot | psr_1mhz | -34.3 dB |
+| psr | ff_hot | psr_mismatch, worst of 30 samples | -33.4 dB |
+| inner_loops | ff_cold | inner_loop_pm | 88.7 deg |
+| load_step | ss_hot | undershoot | 60.9 mV |
+| regulation (no mismatch samples) | ss_cold | vout_full_load, vout_light_load | 0.8993 V, 0.8995 V |
