@@ -26,7 +26,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/core.py
 
 snapshot: layout
-	klayout -zz -r layout/snapshot.py -rd gds=build/layout/bias_gen.gds -rd png=doc/bias_gen.png
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/error_amp.gds,build/layout/bias_gen.gds,build/layout/ripple_amp.gds,build/layout/refbuf.gds -rd png=doc/core.png
 
 # our own LU.b and wide-metal measurement on the drawn cells
 rules: layout

@@ -1,4 +1,9 @@
-# PNG of a drawn cell: klayout -zz -r layout/snapshot.py -rd gds=IN.gds -rd png=OUT.png
+# PNG of drawn cells: klayout -zz -r layout/snapshot.py -rd gds=FIRST.gds,SECOND.gds,... -rd png=OUT.png
+# The first cell is drawn across the top, the others side by side below it.
+import os
+import tempfile
+
+import klayout.db as db
 import klayout.lay as lay
 
 STYLE = {
@@ -10,10 +15,30 @@ STYLE = {
     (8, 25): ("Metal1 text", 0x000000, 1), (10, 25): ("Metal2 text", 0x000000, 1),
 }
 
+GAP = 5.0
+
+core = db.Layout()
+names = []
+for path in gds.split(","):
+    core.read(path)
+    names.append(os.path.splitext(os.path.basename(path))[0])
+top = core.create_cell("core")
+x = 0.0
+for index, name in enumerate(names):
+    box = core.cell(name).dbbox()
+    if index == 0:
+        place = (-box.left, -box.bottom)
+    else:
+        place = (x - box.left, -GAP - box.top)
+        x += box.width() + GAP
+    top.insert(db.DCellInstArray(core.cell(name).cell_index(), db.DTrans(*place)))
+combined = os.path.join(tempfile.mkdtemp(), "core.gds")
+core.write(combined)
+
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.load_layout(gds, False)
+view.load_layout(combined, False)
 view.max_hier()
 view.clear_layers()
 layout = view.cellview(0).layout()
@@ -27,5 +52,5 @@ for (layer, datatype), (name, color, pattern) in STYLE.items():
     props.dither_pattern = pattern
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-box = layout.top_cell().dbbox()
+box = layout.cell("core").dbbox()
 view.save_image(png, 1200, int(1200 * box.height() / box.width()) + 20)

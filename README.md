@@ -69,7 +69,7 @@ The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 w
 | `make` | runs the main benches (startup and psr) at the typical corner and prints their figures |
 | `make layout` | draws the core cells into `build/layout/` with the kit's PCells |
 | `make test` | what CI runs: the unit tests, the layout, `signoff run` of the drawn core and of the whole regulator, each bench's time at tt, and the pending list |
-| `make snapshot` | redraws the picture of bias_gen in `doc/` |
+| `make snapshot` | redraws the picture of the drawn core in `doc/core.png` |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner while designing |
 | `make gmid CORNER=ss` | the gm/ID tables, written to `build/gmid/` |
 

@@ -2,7 +2,7 @@
 
 The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which has KLayout's Python module and runs the kit's SG13_dev PCells (nmos, pmos, rppd). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and rows for start-up, the buffer's phase margin, PSR at 1 MHz and the boosters' phase margin on the extracted netlists), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
 
-![bias_gen](bias_gen.png)
+![The drawn core: error_amp across the top, then bias_gen, ripple_amp and refbuf](core.png)
 
 ## Floorplan
 
