@@ -11,14 +11,18 @@ rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V fro
  RANGE_HIGH ─────────────────► error_amp legs, pass segments
 ```
 
-Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. bias_gen is also drawn, and the Core layout document describes its floorplan. Its extracted netlist replaces the schematic in every bench that holds it. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, and each design failure met on the way in `doc/failures/`.
+Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
+
+The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow and no logic fault.
+
+![The drawn core](doc/core.png)
 
 ## Blocks
 
 | Block | What it is |
 |---|---|
-| bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side; makes VBR (a PMOS diode on a regulated-cascode sink, filtered by the ripple amplifier's cmim; it tracks VIN up to 8.8 MHz at tt and 6.9 MHz at ss_hot as drawn, against 8.9 and 7.0 MHz on the schematic, with the ripple amplifier as load, bias_dc, below the plan's 8 MHz at ss_hot) and BIAS_OK, with its own start-up |
-| ripple_amp | a cascoded PMOS on VIN minus VBR, with a replica whose current returns out of INJ through a mirror filtered at about 0.5 MHz |
+| bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side, and makes VBR (a PMOS diode on a regulated-cascode sink, filtered by the ripple amplifier's cmim) and BIAS_OK, with its own start-up. With the drawn core VBR tracks VIN up to 12.0 MHz at tt, 9.4 MHz at ss_hot and 14.2 MHz at ff_cold (bias_dc) |
+| ripple_amp | a cascoded stack of L 0.5u PMOS fingers like the VBR diode on VIN minus VBR, with a one-finger replica whose current returns four times over out of INJ through long NMOS devices. The return's corner is the diode's gm against an NMOS capacitor, about 0.35 MHz |
 | refbuf | unity-gain telescopic buffer with a PMOS pair, a balanced cascoded NMOS mirror and INJ at the diode node |
 | error_amp | folded cascode with a PMOS pair, gain-boosted NMOS cascodes, Cc of 5.8 pF from VOUT into the fold node, a 3.9 kOhm and 1.8 pF damping network from GATE to VIN, range legs switched in series, and a hold-off of GATE while BIAS_OK is low |
 | pass_device | five 64 um sg13_lv_pmos segments, four of them switched in over about 1 us by RANGE_HIGH, and a leakage-tracking bleeder |
@@ -62,15 +66,17 @@ All figures come from one run of `signoff run signoff/rapsrc.toml` in `.ci/run` 
 
 ## Tools and commands
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with KLayout's module (`$PYTHON_EXE`) for the layout, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/rapsrc.toml` is signed off, and the drawn core is judged apart by `signoff run signoff/core.toml`. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
+The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with KLayout's module (`$PYTHON_EXE`) for the layout, KLayout, Magic and netgen for DRC, extraction and LVS, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` is signed off. `signoff run signoff/rapsrc.toml` judges the whole regulator against the specification, `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and one row on each block), and `signoff run signoff/crossings.toml` keeps the crossings that came closest as rows of our own. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the main benches (startup and psr) at the typical corner and prints their figures |
 | `make layout` | draws the core cells into `build/layout/` with the kit's PCells |
-| `make test` | what CI runs: the unit tests, the layout, `signoff run` of the drawn core and of the whole regulator, each bench's time at tt, and the pending list |
+| `make test` | what CI runs: the unit tests, the layout, our own LU.b and wide-metal measurement, `signoff run` of the drawn core, the whole regulator and the crossing rows, each bench's time at tt, and the pending list |
+| `make rules` | our own measurement of LU.b and of the wide-metal spacing rule on the drawn GDS |
 | `make snapshot` | redraws the picture of the drawn core in `doc/core.png` |
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner while designing |
+| `make crossings` | each block's shortest bench at the eight crossings, outside CI, with the table of `doc/crossings.md` |
 | `make gmid CORNER=ss` | the gm/ID tables, written to `build/gmid/` |
 
-`.ci/run` installs the Python packages it uses and calls `make test`.
+`.ci/run` installs the Debian and Python packages it uses where they are missing and calls `make test`.
