@@ -14,9 +14,10 @@ schematic netlists, from one of two kinds of run on 2026-12-23:
 * a diagnostic run of one bench, ``signoff sim signoff/rapsrc.toml BENCH --corner CORNER`` with the
   parameters given in the row.
 
-Figures in findings 10 to 14, B3 and B4 come from diagnostic runs on 2026-12-24, with bias_gen,
-ripple_amp and refbuf drawn and extracted and error_amp on its schematic unless the row says
-otherwise. The crossing corners are defined in ``benches/crossings_all.toml``.
+Figures in findings 10 to 14, B3 and B4 come from the CI run of 2026-12-24 on the extracted core
+(``signoff run`` of ``signoff/rapsrc.toml``, ``signoff/crossings.toml`` and ``signoff/core.toml``),
+or from diagnostic runs of the same day where the row says so. The crossing corners are defined in
+``benches/crossings_all.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +130,10 @@ otherwise. The crossing corners are defined in ``benches/crossings_all.toml``.
        the VBR capacitor stays a MIM like the damping capacitor that carries most of the native
        term (``doc/failures/ripple_amp-tracking.md``). Both crossing directions are rows of
        ``signoff/crossings.toml``.
-     - psr and psr_quiet at the 5 corners and 8 crossings, 5 mA, 1.2 V, 200 pF, schematic
-       ripple_amp: worst -36.5 dB and 15.1 dB of depth (sb_hot), fw_cold -41.2 dB. With ripple_amp
-       drawn: sb_hot -37.3 dB (15.9 dB deep), fw_cold -40.3 dB (15.1 dB deep).
+     - psr and psr_quiet at the 5 corners and 8 crossings, 5 mA, 1.2 V, 200 pF, diagnostic runs
+       with ripple_amp on its schematic: worst -36.5 dB and 15.1 dB of depth (sb_hot). CI on the
+       extracted core: psr_1mhz -38.2 dB at worst (ss_hot), psr_1mhz_crossed -35.5 dB at worst
+       (sb_hot).
    * - 12
      - medium
      - The 30 samples at ss_cold spanned 0.884 to 0.914 V with a sigma near 8 mV, so mean plus and
@@ -141,18 +143,19 @@ otherwise. The crossing corners are defined in ``benches/crossings_all.toml``.
        Wider error amplifier pairs were tried and dropped, because they cost phase margin or PSR
        (``doc/failures/vout-mismatch-spread.md``). Our own rows vout_mismatch_3sigma and
        psr_mismatch.
-     - regulation at ss_cold, 1.08 V, 5 mA, 30 samples: 0.8841 to 0.9149 V for mean plus and minus
-       three sigma, sigma about 5.1 mV, nominal 0.89934 V (0.7 mV of systematic error). The sigma of
-       5 mV is missed by about 0.1 to 0.3 mV, within the sampling error of 30 samples. buffer_pm at
-       ff_cold 52.9 degrees. psr at ff_hot, 30 samples: worst -42.9 dB.
+     - vout_mismatch_3sigma (regulation at ss_cold, 1.08 V, 5 mA, 30 samples): 0.8833 to 0.9135 V,
+       a sigma of 5.0 mV about a mean of 0.8984 V. The nominal run (no mismatch) reads 0.8993 V, so
+       the systematic error is 0.7 mV. buffer_pm 53.3 degrees at ff_cold. psr_mismatch at ss_hot
+       and ff_hot, 30 samples each: worst -35.9 dB (ss_hot).
    * - 13
      - medium
      - The depth budget did not add up: gain within 30% and phase within 17 degrees gives 7 to 8 dB,
        and the native path is -21 dB, so -30 dB needs more than 9 dB of depth.
      - Depth of 13 dB at every corner, crossing and sample, resting on the tracking of finding 10.
-     - psr against psr_quiet at 13 corners (table in ``doc/failures/ripple_amp-tracking.md``): at
-       least 15.1 dB (sb_hot) on the schematic ripple_amp, 15.1 dB (fw_cold) drawn. Under mismatch
-       the worst PSR at ff_hot is -42.9 dB against a quiet path near -23 dB.
+     - psr against psr_quiet at 13 corners (table in ``doc/failures/ripple_amp-tracking.md``,
+       ripple_amp on its schematic): at least 15.1 dB (sb_hot). The crossing sweep with ripple_amp
+       drawn (``doc/crossings.md``): -37.3 dB against -21.4 dB quiet at sb_hot. Under mismatch the
+       worst PSR at ss_hot is -35.9 dB against a quiet path near -21 dB, 15 dB deep.
    * - 14
      - medium
      - Rows on a drawn block alone could not be built as first asked. buffer_loop held INJ with an
@@ -162,8 +165,9 @@ otherwise. The crossing corners are defined in ``benches/crossings_all.toml``.
        for bias_gen, buffer margin for refbuf, injection PSR for ripple_amp, booster margin for
        error_amp. refbuf's loop opens at the VBUF and BUF_FB pair of rapsrc_open, and the test
        resistor is gone.
-     - ``signoff run signoff/core.toml``: buffer_pm 54.4, 57.3 and 52.9 degrees at tt, ss_hot and
-       ff_cold on the extracted refbuf, injection_psr_1mhz -40.6 dB at worst (ss_hot).
+     - ``signoff run signoff/core.toml``: buffer_pm 54.9, 57.8 and 53.3 degrees at tt, ss_hot and
+       ff_cold, injection_psr_1mhz -38.2 dB at worst (ss_hot), booster_pm 88.6 degrees at worst
+       (ff_cold), bias_startup 0.012 us at worst (ss_hot).
    * - B3
      - medium
      - The two gain boosters in error_amp and the regulated cascode under VBR are feedback loops,
@@ -171,7 +175,7 @@ otherwise. The crossing corners are defined in ``benches/crossings_all.toml``.
      - Port pairs for each loop (``doc/pins.md``), the bench inner_loops with a Tian probe at each,
        and a 4u/4u NMOS gate capacitor that sets the regulated cascode's dominant pole
        (``doc/failures/bias_gen-cascode-loop.md``). The locked row inner_loop_pm.
-     - inner_loops at the five corners, both ranges: worst 89.1 degrees (ss_hot, low range).
+     - inner_loop_pm at the five corners, both ranges: worst 88.6 degrees (ff_cold, low range).
    * - B4
      - low
      - Two benches and the sizing script named the kit by a fixed machine path, and the fixture

@@ -41,28 +41,50 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 
 ## Results
 
-All figures come from one run of `signoff run signoff/rapsrc.toml` in `.ci/run` on a clean clone (2026-12-23), on the schematic netlists of every leaf, since no layout exists yet. Where gives the corner and the parameters of the worst case. The first fourteen rows are the locked limits of the specification, the last four are our own. The whole of CI took 120 s on 8 cores, of which the sign-off run took 67 s.
+All figures come from one run of `.ci/run` on a clean clone (2026-12-24), which took 777 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met except the two model rows, which wait for the model.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Vout after power-up, 5 mA, high range, typical corner | at least 0.882, at most 0.918 V | 0.89961 V | tt cload=2e-11 range_high=1 | met on the schematic |
-| Vout after power-up, 5 mA, high range, every corner | at least 0.882, at most 0.918 V | 0.89878 V | ff_hot cload=2e-11 range_high=1 | met on the schematic |
-| Vout within 0.9 V +-2% in both ranges at full load, Vin 1.08 V | at least 0.882, at most 0.918 V | 0.89385 V | ff_hot cload=2e-11 range_high=0 vdd=1.08 | met on the schematic |
-| PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -34.185 dB | ff_hot cload=2e-10 range_high=1 vdd=1.2 | met on the schematic |
-| PSR at DC, 5 mA, Vin 1.2 V | at most -50 dB | -62.209 dB | ss_hot cload=2e-11 range_high=1 vdd=1.2 | met on the schematic |
-| Loop phase margin from 50 uA to the top of each range | at least 45 deg | 47.651 deg | ff_cold cload=2e-10 range_high=1 | met on the schematic |
-| Undershoot for a 0.5 to 5 mA step with 100 ns edges into 200 pF | at most 150 mV | 59.352 mV | ss_hot cload=2e-10 range_high=1 | met on the schematic |
-| Vout within +-3% in every mismatch sample, Vin 1.08 V, slow and cold, 5 mA, no trim | at least 0.873, at most 0.927 V | 0.88397 V | ss_cold cload=2e-11 range_high=1 vdd=1.08 sample 2 | met on the schematic |
-| Quiescent current in the high range, typical corner | at most 180 uA | 120.1 uA | tt range_high=1 | met on the schematic |
-| Stretch: PSR at 1 MHz at the typical corner | at most -40 dB | -41.837 dB | tt cload=2e-10 range_high=1 vdd=1.2 | met on the schematic (stretch) |
-| Reference buffer phase margin, loaded by the error amplifier input | at least 45 deg | 55.226 deg | ff_cold | met on the schematic |
-| Supply-tracking bias generator settles after a VIN ramp of 1 us or 100 us | at most 20 us | 0.021724 us | ss_hot ramp=1e-06 | met on the schematic |
-| Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | not measured | - | pending, the model is not built yet |
-| Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | not measured | - | pending, the model is not built yet |
-| Vout within 2% at 50 uA in both ranges, every corner | at least 0.882, at most 0.918 V | 0.88891 V | ff_hot cload=2e-11 iload=5e-05 range_high=0 | met on the schematic |
-| Vout within 5% while RANGE_HIGH changes under 1 mA | at least 0.855, at most 0.945 V | 0.87381 V | ff_hot cload=2e-10 | met on the schematic |
-| Vout stays below 0.99 V when IBIAS arrives 20 us after VIN | at most 0.99 V | 0.9689 V | ss_cold cload=2e-10 ibias_delay=2e-05 range_high=1 | met on the schematic |
-| Vout stays below 0.99 V when VREF arrives 20 us after VIN | at most 0.99 V | 0.90065 V | ff_cold cload=2e-10 range_high=1 vref_delay=2e-05 | met on the schematic |
+| Row | Limit | Worst | Where | Judged on | Status |
+|---|---|---|---|---|---|
+| Vout after power-up, 5 mA, high range, typical corner | at least 0.882, at most 0.918 V | 0.89908 V | tt cload=2e-11 range_high=1 | extracted core | met |
+| Vout after power-up, 5 mA, high range, every corner | at least 0.882, at most 0.918 V | 0.89693 V | ff_hot cload=2e-11 range_high=1 | extracted core | met |
+| Vout within 0.9 V +-2% in both ranges at full load, Vin 1.08 V | at least 0.882, at most 0.918 V | 0.89202 V | ff_hot cload=2e-11 range_high=0 vdd=1.08 | extracted core | met |
+| PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -38.226 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 | extracted core | met |
+| PSR at DC, 5 mA, Vin 1.2 V | at most -50 dB | -64.112 dB | ss_hot cload=2e-11 range_high=1 vdd=1.2 | extracted core | met |
+| Loop phase margin from 50 uA to the top of each range | at least 45 deg | 46.398 deg | ff_cold cload=2e-10 range_high=1 | extracted core | met |
+| Undershoot for a 0.5 to 5 mA step with 100 ns edges into 200 pF | at most 150 mV | 60.911 mV | ss_hot cload=2e-10 range_high=1 | extracted core | met |
+| Vout within +-3% in every mismatch sample, Vin 1.08 V, slow and cold, 5 mA, no trim | at least 0.873, at most 0.927 V | 0.8897 V | ss_cold cload=2e-11 range_high=1 vdd=1.08 sample 29 | extracted core | met |
+| Quiescent current in the high range, typical corner | at most 180 uA | 121.42 uA | tt range_high=1 | extracted core | met |
+| Stretch: PSR at 1 MHz at the typical corner | at most -40 dB | -57.31 dB | tt cload=2e-10 range_high=1 vdd=1.2 | extracted core | met (stretch) |
+| Reference buffer phase margin, loaded by the error amplifier input | at least 45 deg | 53.33 deg | ff_cold | extracted core | met |
+| Worst phase margin of the inner feedback loops: the error amplifier's gain boosters and the bias generator's regulated cascode | at least 45 deg | 88.649 deg | ff_cold range_high=0 | extracted core | met |
+| Supply-tracking bias generator settles after a VIN ramp of 1 us or 100 us | at most 20 us | 0.012407 us | ss_hot ramp=1e-06 | extracted core | met |
+| Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | not measured | - | - | pending, the model is not built yet |
+| Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | not measured | - | - | pending, the model is not built yet |
+| Vout within 2% at 50 uA in both ranges, every corner | at least 0.882, at most 0.918 V | 0.88714 V | ff_hot cload=2e-11 iload=5e-05 range_high=0 | extracted core | met |
+| Vout within 5% while RANGE_HIGH changes under 1 mA | at least 0.855, at most 0.945 V | 0.87287 V | ff_hot cload=2e-10 | extracted core | met |
+| Vout stays below 0.99 V when IBIAS arrives 20 us after VIN | at most 0.99 V | 0.95915 V | ss_cold cload=2e-10 ibias_delay=2e-05 range_high=1 | extracted core | met |
+| Vout stays below 0.99 V when VREF arrives 20 us after VIN | at most 0.99 V | 0.89989 V | ff_cold cload=2e-10 range_high=1 vref_delay=2e-05 | extracted core | met |
+| Mean plus and minus three sigma of Vout within 0.9 V +-2% over the mismatch samples, Vin 1.08 V, slow and cold, 5 mA | at least 0.882, at most 0.918 V | 0.88334 V | ss_cold cload=2e-11 range_high=1 vdd=1.08, 3sigma of 30 samples | extracted core | met |
+| PSR at 1 MHz in every mismatch sample at the two worst PSR corners, 5 mA, Vin 1.2 V, 200 pF | at most -30 dB | -35.889 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 sample 18 | extracted core | met |
+
+The crossing rows of `signoff/crossings.toml` (sb_hot, fw_cold, fw_hot, ss_cold_hv and ff_hot_lv, on the extracted core) are all met:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| PSR at 1 MHz with process and passives crossed, 5 mA, Vin 1.2 V | at most -30 dB | -35.541 dB | sb_hot cload=2e-10 range_high=1 vdd=1.2 |
+| PSR at DC with process and passives crossed, 5 mA, Vin 1.2 V | at most -50 dB | -61.335 dB | sb_hot cload=2e-11 range_high=1 vdd=1.2 |
+| Loop phase margin from 50 uA to the top of each range, process and passives crossed | at least 45 deg | 48.726 deg | sb_hot cload=2e-10 range_high=1 |
+| Vout within 2% at 50 uA in both ranges, process and passives crossed | at least 0.882, at most 0.918 V | 0.8877 V | fw_hot cload=2e-11 iload=5e-05 range_high=0 |
+
+The drawn core's own rows in `signoff/core.toml` (tt, ss_hot and ff_cold) are all met, and DRC, LVS and extraction pass on the four cells. The drawn areas are 1815 um2 (bias_gen), 1524 um2 (ripple_amp), 2081 um2 (refbuf) and 30865 um2 (error_amp).
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Drawn bias generator settles after a VIN ramp of 1 us or 100 us, loaded by the ripple amplifier | at most 20 us | 0.012407 us | ss_hot ramp=1e-06 |
+| Drawn reference buffer phase margin, opened inside the whole regulator | at least 45 deg | 53.33 deg | ff_cold |
+| PSR at 1 MHz with the drawn ripple amplifier in the whole regulator, 5 mA, Vin 1.2 V | at most -30 dB | -38.226 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 |
+| Drawn error amplifier's gain boosters and the drawn bias generator's regulated cascode, worst phase margin in both ranges | at least 45 deg | 88.649 deg | ff_cold range_high=0 |
+
 
 ## Tools and commands
 
