@@ -26,4 +26,4 @@ The first cut (replica equal to the transconductor, 4 um2 return devices) came t
 
 ## Measured
 
-The vout_mismatch_3sigma row (regulation at ss_cold, VIN 1.08 V, 5 mA, 30 samples) reads 0.8845 to 0.9163 V, with a sigma of 5.3 mV at VOUT and 1.17 mV at VBUF. The refbuf mirror XMN3/XMN4 (32 um2 a side, about 0.8 mV input referred) and its pair (0.78 mV) are now the larger part of the buffer's share.
+The vout_mismatch_3sigma row (regulation at ss_cold, VIN 1.08 V, 5 mA, 30 samples) read 0.8845 to 0.9163 V with ripple_amp on its schematic, a sigma of 5.3 mV at VOUT and 1.17 mV at VBUF. With the whole core drawn the CI run of 2026-12-24 reads 0.8833 to 0.9135 V, a sigma of 5.0 mV. The refbuf mirror XMN3/XMN4 (32 um2 a side, about 0.8 mV input referred) and its pair (0.78 mV) are now the larger part of the buffer's share.

@@ -12,4 +12,4 @@ Our own row vout_mismatch_3sigma holds the mean of VOUT plus and minus three sig
 
 Attempts 2 and 3 are in the netlists, and the row is met. The wider pair bought little because the sinks were the larger term, and its gate and drain capacitance at the fold node cost the margin. The sigma figures are read from the 3-sigma bounds of `signoff sim signoff/rapsrc.toml regulation --corner ss_cold` (30 samples, default seed), so each carries about 13% of sampling error.
 
-After attempt 3 the sigma at VBUF is 1.17 mV, which makes 3.5 mV of the 5.3 mV at VOUT. Neither the error amplifier's pair nor the divider moved the rest, so the remaining 4 mV does not come from the devices that the Pelgrom budget names on that side, and we have not yet found where it comes from. A sensitivity run of every device's VT against VOUT would tell, and it comes with the offset estimate of the model. The sigma of 5 mV that the review asked for is therefore missed by about 0.3 mV, which is inside the sampling error of 30 samples, while the row itself holds with 1.6 mV to spare at the top.
+After attempt 3 the sigma at VBUF is 1.17 mV, which makes 3.5 mV of the 5.3 mV at VOUT. Neither the error amplifier's pair nor the divider moved the rest, so the remaining 4 mV does not come from the devices that the Pelgrom budget names on that side, and we have not yet found where it comes from. A sensitivity run of every device's VT against VOUT would tell, and it comes with the offset estimate of the model. With the whole core drawn, the CI run of 2026-12-24 reads 0.8833 to 0.9135 V (vout_mismatch_3sigma), a sigma of 5.0 mV about a mean of 0.8984 V, so the row holds with 1.3 mV to spare at the bottom and the sigma sits at the 5 mV that the review asked for, within the sampling error of 30 samples.
