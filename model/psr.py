@@ -1,0 +1,185 @@
+"""Supply rejection at 1 MHz as the sum of its paths, PSR = H_native + H_inj H_ref.
+
+Every transfer is measured on the whole regulator at the corner that signoff sets, so each leaf is
+loaded by its real neighbours and the drawn leaves enter as extracted netlists:
+
+    H_native  VOUT/VIN with VBR at the ripple amplifier held to VIN at AC (model/quiet.sp)
+    H_inj     the part of VBUF/VIN that the injection makes: VBUF/VIN of the product (model/closed.sp)
+              less VBUF/VIN with the injection held quiet (model/quiet.sp)
+    H_ref     VOUT/VBUF of the closed loop with the AC on VREF alone (model/closed.sp)
+
+The product's own VOUT/VIN, from the first run of model/closed.sp, is the transistor figure.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DECKS = {
+    "closed": {"closed.txt": ["psr", "vbuf"], "reference.txt": ["reference"]},
+    "quiet": {"quiet.txt": ["native", "vbuf"]},
+}
+
+FREQUENCY_HZ = 1e6
+
+# ngspice exits 0 after many failures, so its log is read as well
+FAILED = re.compile(r"^\s*error|error:|timestep too small|singular matrix|no such vector|"
+                    r"could not find|cannot open", re.IGNORECASE | re.MULTILINE)
+
+
+class ModelError(ValueError):
+    pass
+
+
+def read_transfers(path, names):
+    """Complex transfers at 1 MHz from an ngspice wrdata file with one frequency point."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such transfer file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    if not rows or rows[0] != expected:
+        found = " ".join(rows[0]) if rows else "nothing"
+        raise ModelError(f"{path}: header {found} is not {' '.join(expected)}")
+    if len(rows) != 2 or len(rows[1]) != len(expected):
+        raise ModelError(f"{path}: one row of {len(expected)} values expected")
+    try:
+        values = [float(word) for word in rows[1]]
+    except ValueError as error:
+        raise ModelError(f"{path}: unparsed value ({error})") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"{path}: a value is not finite")
+    if not math.isclose(values[0], FREQUENCY_HZ, rel_tol=1e-6):
+        raise ModelError(f"{path}: frequency {values[0]:g} Hz, not {FREQUENCY_HZ:g} Hz")
+    return {name: complex(values[1 + 2 * k], values[2 + 2 * k]) for k, name in enumerate(names)}
+
+
+def rejection(native, injection, reference):
+    return native + injection * reference
+
+
+def db(value):
+    if value == 0:
+        raise ModelError("a transfer is exactly zero")
+    return 20 * math.log10(abs(value))
+
+
+def degrees(value):
+    return math.degrees(cmath.phase(value))
+
+
+def figures(closed, quiet, reference):
+    """Printed figures from the three runs' transfers, model beside transistor."""
+    native = quiet["native"]
+    injection = closed["vbuf"] - quiet["vbuf"]
+    loop = reference["reference"]
+    model = rejection(native, injection, loop)
+    transistor = closed["psr"]
+
+    # what the product run itself shows for the cancelling path and its loop
+    cancelling = transistor - native
+    if injection == 0:
+        raise ModelError("the injection makes no ripple at VBUF")
+    loop_seen = cancelling / injection
+
+    ratio = -injection * loop / native
+    return {
+        "psr_1mhz_db": db(model),
+        "psr_transistor_1mhz_db": db(transistor),
+        "psr_error_db": abs(db(model) - db(transistor)),
+        "psr_deg": degrees(model),
+        "psr_transistor_deg": degrees(transistor),
+        "native_1mhz_db": db(native),
+        "native_deg": degrees(native),
+        "injection_1mhz_db": db(injection),
+        "injection_deg": degrees(injection),
+        "vbuf_transistor_1mhz_db": db(closed["vbuf"]),
+        "vbuf_transistor_deg": degrees(closed["vbuf"]),
+        "loop_1mhz_db": db(loop),
+        "loop_deg": degrees(loop),
+        "loop_transistor_1mhz_db": db(loop_seen),
+        "loop_transistor_deg": degrees(loop_seen),
+        "cancelling_1mhz_db": db(injection * loop),
+        "cancelling_transistor_1mhz_db": db(cancelling),
+        "ratio_pct": 100 * abs(ratio),
+        "ratio_deg": degrees(ratio),
+    }
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None or value == "":
+        raise ModelError(f"SIGNOFF_{name.upper()} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_{name.upper()} = {value} is not a number") from None
+
+
+def simulate(deck, folder, header, netlist, settings):
+    """Runs one model deck in folder and returns its transfers by file."""
+    lines = [
+        f"* rapsrc model, {deck} circuit",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'fixture.inc'}",
+        f".include {ROOT / 'netlist' / 'rapsrc.spice'}",
+        # after the fixture, whose own defaults would otherwise stand
+        ".param " + " ".join(f"{name}={value:g}" for name, value in settings.items()),
+        f".include {ROOT / 'model' / (deck + '.sp')}",
+        ".end",
+    ]
+    path = folder / f"model_{deck}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    for name in DECKS[deck]:
+        (folder / name).unlink(missing_ok=True)
+
+    log = folder / f"model_{deck}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"{deck}: ngspice exited with {result.returncode} (see {log.name})")
+    failure = FAILED.search(text)
+    if failure:
+        raise ModelError(f"{deck}: ngspice reported '{failure.group(0).strip()}' (see {log.name})")
+    return {name: read_transfers(folder / name, columns) for name, columns in DECKS[deck].items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PSR at 1 MHz from its paths, beside the transistors")
+    parser.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", ""))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not str(folder) or not folder.is_dir():
+        raise ModelError("no run folder: set SIGNOFF_DIR or --dir")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not value or not Path(value).is_file():
+            raise ModelError(f"{name} names no file")
+    settings = {name: parameter(name) for name in ("range_high", "cload")}
+
+    closed = simulate("closed", folder, header, netlist, settings)
+    quiet = simulate("quiet", folder, header, netlist, settings)
+    found = figures(closed["closed.txt"], quiet["quiet.txt"], closed["reference.txt"])
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
