@@ -1,0 +1,115 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from model import psr
+
+CASES = Path(__file__).parent / "cases"
+
+
+def single_pole(frequency, dc_gain, pole_hz):
+    return dc_gain / (1 + 1j * frequency / pole_hz)
+
+
+def write_transfers(path, names, values, frequency=1e6):
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    row = [f"{frequency:.6e}"]
+    for value in values:
+        row += [f"{value.real:.9e}", f"{value.imag:.9e}"]
+    path.write_text(" ".join(header) + "\n" + " ".join(row) + "\n")
+    return path
+
+
+def test_exact_cancellation_leaves_nothing():
+    native = single_pole(1e6, 0.5, 1e6)
+    loop = 2.7 * complex(math.cos(0.4), -math.sin(0.4))
+    injection = -native / loop
+    assert abs(psr.rejection(native, injection, loop)) < 1e-12
+
+
+def test_residual_of_a_tenth_at_the_pole():
+    # 0.5 / (1 + j) at its own pole, and a cancelling path of 0.9 of it:
+    # 0.05 / sqrt(2) is -29.03 dB
+    native = single_pole(1e6, 0.5, 1e6)
+    loop = 3.0
+    injection = -0.9 * native / loop
+    result = psr.rejection(native, injection, loop)
+    assert psr.db(result) == pytest.approx(20 * math.log10(0.05 / math.sqrt(2)), abs=1e-6)
+    assert psr.degrees(result) == pytest.approx(-45, abs=1e-6)
+
+    # a swapped sign or a doubled loop is far off
+    assert psr.db(psr.rejection(native, -injection, loop)) > -10
+    assert psr.db(psr.rejection(native, injection, 2 * loop)) > -16
+
+
+def test_figures_trace_each_path():
+    native = single_pole(1e6, 0.5, 1e6)
+    loop = 3.0 * complex(math.cos(0.3), -math.sin(0.3))
+    injection = -0.9 * native / loop
+    quiet_vbuf = 0.01 + 0.002j
+    closed = {"psr": native + injection * loop, "vbuf": quiet_vbuf + injection}
+    quiet = {"native": native, "vbuf": quiet_vbuf}
+    found = psr.figures(closed, quiet, {"reference": loop})
+
+    assert found["psr_error_db"] == pytest.approx(0, abs=1e-9)
+    assert found["psr_1mhz_db"] == pytest.approx(-29.031, abs=1e-3)
+    assert found["native_1mhz_db"] == pytest.approx(20 * math.log10(0.5 / math.sqrt(2)), abs=1e-9)
+    assert found["loop_1mhz_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-9)
+    assert found["loop_deg"] == pytest.approx(-math.degrees(0.3), abs=1e-9)
+    assert found["loop_transistor_deg"] == pytest.approx(found["loop_deg"], abs=1e-9)
+    assert found["ratio_pct"] == pytest.approx(90, abs=1e-9)
+    assert found["ratio_deg"] == pytest.approx(0, abs=1e-9)
+
+
+def test_error_is_the_difference_in_db():
+    native = 0.1 + 0j
+    injection = -0.08 + 0j
+    quiet = {"native": native, "vbuf": 0j}
+    closed = {"psr": 0.04 + 0j, "vbuf": injection}
+    found = psr.figures(closed, quiet, {"reference": 1.0 + 0j})
+    # model 0.02 against transistor 0.04 is 6.02 dB apart
+    assert found["psr_error_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_reads_a_file_from_ngspice():
+    found = psr.read_transfers(CASES / "model_quiet.txt", ["native", "vbuf"])
+    assert set(found) == {"native", "vbuf"}
+    assert -40 < psr.db(found["native"]) < -10
+
+
+def test_reads_what_it_wrote(tmp_path):
+    values = [0.1 - 0.2j, -0.03 + 0.004j]
+    path = write_transfers(tmp_path / "closed.txt", ["psr", "vbuf"], values)
+    found = psr.read_transfers(path, ["psr", "vbuf"])
+    assert found["psr"] == pytest.approx(values[0], rel=1e-8)
+    assert found["vbuf"] == pytest.approx(values[1], rel=1e-8)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(psr.ModelError, match="no such"):
+        psr.read_transfers(tmp_path / "quiet.txt", ["native", "vbuf"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency native native\n1e6 0.1 0.2\n",
+    "frequency native native vbuf vbuf\n1e6 0.1 0.2 0.3\n",
+    "frequency native native vbuf vbuf\n1e6 0.1 0.2 0.3 x\n",
+    "frequency native native vbuf vbuf\n1e6 0.1 nan 0.3 0.4\n",
+    "frequency native native vbuf vbuf\n1e5 0.1 0.2 0.3 0.4\n",
+    "frequency native native vbuf vbuf\n1e6 0.1 0.2 0.3 0.4\n2e6 0.1 0.2 0.3 0.4\n",
+    "frequency vbuf vbuf native native\n1e6 0.1 0.2 0.3 0.4\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "quiet.txt"
+    path.write_text(text)
+    with pytest.raises(psr.ModelError):
+        psr.read_transfers(path, ["native", "vbuf"])
+
+
+def test_run_without_signoff_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CLOAD", "SIGNOFF_RANGE_HIGH"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(psr.ModelError):
+        psr.main(["--dir", str(tmp_path)])
