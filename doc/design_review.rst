@@ -3,8 +3,8 @@ Design review
 
 The table keeps the faults found in the plan before any circuit was designed (findings 1 to 9),
 the case found in a second reading of the plan (4a, which extends finding 4), and the faults found
-in the review of the built circuit (findings 10, 12, 13 and 14, and the review's items B3 and B4,
-which have no number there). Finding 11 concerns the model and enters with it. Each finding gives
+in the review of the built circuit (findings 10 to 14, and the review's items B3 and B4, which
+have no number there). Each finding gives
 the failing case that was worked through the plan or the netlists, its severity, the fix, and the
 run that covers it with that run's figure. Figures in findings 1 to 9 and 4a come from the
 schematic netlists, from one of two kinds of run on 2026-12-23:
@@ -54,8 +54,8 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
      - Native budget from w C1 N / abs(beta gm1 + j w Cc), cancellation depth of 10 dB at the worst
        corner, error amplifier gain of 64 dB at every corner.
      - psr_quiet at every corner, 5 mA, 1.2 V: -24.1 (tt), -23.8 (ss_cold), -20.9 (ss_hot), -26.2
-       (ff_cold), -23.2 dB (ff_hot). The model's native figure comes with the model and is pending.
-       error_amp_ac at ff_cold, 5 mA: gain 72.7 dB. psr_dc at ff_cold: -68.0 dB.
+       (ff_cold), -23.2 dB (ff_hot). The model bench's native path on the extracted core, 200 pF:
+       -23.6, -23.2, -20.5, -25.6 and -22.7 dB in the same order. error_amp_ac at ff_cold, 5 mA: gain 72.7 dB. psr_dc at ff_cold: -68.0 dB.
    * - 4
      - high
      - A Tian probe at FB alone cannot see the loop VOUT, Cc, cascode, GATE. Its margin reads 87 to
@@ -134,6 +134,20 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        with ripple_amp on its schematic: worst -36.5 dB and 15.1 dB of depth (sb_hot). CI on the
        extracted core: psr_1mhz -38.2 dB at worst (ss_hot), psr_1mhz_crossed -35.5 dB at worst
        (sb_hot).
+   * - 11
+     - high
+     - The model rows need the injection-to-native ratio right within about 3% and 2 degrees,
+       because the residual at tt is a tenth to a fifth of the native path. A lumped model from C1,
+       N, gm1 and Cc already misses the native path by 7 to 8 dB (-29 dB budgeted against -21 dB
+       measured at ss_hot).
+     - The model (``model/psr.py``) adds complex transfers at 1 MHz, PSR = H_native + H_inj H_ref,
+       each measured at the corner on the whole regulator with the drawn leaves extracted, and
+       prints each path beside its transistor figure. The lumped form stays as explanation.
+     - The model bench, ``signoff sim signoff/rapsrc.toml model`` at the five corners, 5 mA, 1.2 V,
+       20 and 200 pF, on the extracted core: model_agreement 0.21 dB at worst (tt), model_psr_1mhz
+       -38.2 dB at worst (ss_hot). The cancelling path is 88.2% (ss_hot) to 105.6% (ff_cold) of the
+       native one, within 5.1 degrees of opposite phase, and H_ref agrees with the closed-loop gain
+       that the injection meets in the product run within 0.003 dB and 0.04 degrees.
    * - 12
      - medium
      - The 30 samples at ss_cold spanned 0.884 to 0.914 V with a sigma near 8 mV, so mean plus and
