@@ -9,6 +9,8 @@ loaded by its real neighbours and the drawn leaves enter as extracted netlists:
     H_ref     VOUT/VBUF of the closed loop with the AC on VREF alone (model/closed.sp)
 
 The product's own VOUT/VIN, from the first run of model/closed.sp, is the transistor figure.
+The output noise is an estimate from .noise of the same circuit (model/noise.sp), with the bench's
+own sources in place (VREF through 10 kOhm, IBIAS from a kit PMOS mirror).
 """
 
 import argparse
@@ -25,7 +27,14 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "closed": {"closed.txt": ["psr", "vbuf"], "reference.txt": ["reference"]},
     "quiet": {"quiet.txt": ["native", "vbuf"]},
+    "noise": {},
 }
+
+# the noise deck's files are read by read_noise, the others by read_transfers
+NOISE_FILES = ["noise.txt", "noise_total.txt"]
+
+NOISE_SPOTS_HZ = {"1khz": 1e3, "100khz": 1e5}
+NOISE_BAND_HZ = (10, 10e6)
 
 FREQUENCY_HZ = 1e6
 
@@ -59,6 +68,59 @@ def read_transfers(path, names):
     if not math.isclose(values[0], FREQUENCY_HZ, rel_tol=1e-6):
         raise ModelError(f"{path}: frequency {values[0]:g} Hz, not {FREQUENCY_HZ:g} Hz")
     return {name: complex(values[1 + 2 * k], values[2 + 2 * k]) for k, name in enumerate(names)}
+
+
+def read_noise(spectrum_path, total_path):
+    """Output noise density over frequency, and ngspice's own integral over the sweep."""
+    rows = read_rows(spectrum_path, ["frequency", "onoise_spectrum"])
+    frequency = [row[0] for row in rows]
+    density = [row[1] for row in rows]
+    if len(rows) < 2 or any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise ModelError(f"{spectrum_path}: frequencies do not rise")
+    if not math.isclose(frequency[0], NOISE_BAND_HZ[0], rel_tol=1e-6) or \
+            not math.isclose(frequency[-1], NOISE_BAND_HZ[1], rel_tol=1e-6):
+        raise ModelError(f"{spectrum_path}: sweep is not {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz")
+    if any(value <= 0 for value in density):
+        raise ModelError(f"{spectrum_path}: a noise density is not positive")
+    total = read_rows(total_path, ["onoise_total", "onoise_total"])
+    if len(total) != 1 or total[0][1] <= 0:
+        raise ModelError(f"{total_path}: one positive total expected")
+    return frequency, density, total[0][1]
+
+
+def read_rows(path, header):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0] != header:
+        found = " ".join(rows[0]) if rows else "nothing"
+        raise ModelError(f"{path}: header {found} is not {' '.join(header)}")
+    try:
+        values = [[float(word) for word in row] for row in rows[1:]]
+    except ValueError as error:
+        raise ModelError(f"{path}: unparsed value ({error})") from None
+    if not values or any(len(row) != len(header) for row in values):
+        raise ModelError(f"{path}: rows of {len(header)} values expected")
+    if not all(math.isfinite(value) for row in values for value in row):
+        raise ModelError(f"{path}: a value is not finite")
+    return values
+
+
+def density_at(frequency, density, at):
+    """Noise density at one frequency, straight in log-log between sweep points."""
+    for k in range(len(frequency) - 1):
+        low, high = frequency[k], frequency[k + 1]
+        if low <= at <= high:
+            share = math.log(at / low) / math.log(high / low)
+            return math.exp(math.log(density[k]) + share * math.log(density[k + 1] / density[k]))
+    raise ModelError(f"{at:g} Hz lies outside the noise sweep")
+
+
+def noise_figures(frequency, density, total):
+    found = {f"noise_{name}_nv": 1e9 * density_at(frequency, density, at) for name, at in NOISE_SPOTS_HZ.items()}
+    found["noise_10hz_10mhz_uv"] = 1e6 * total
+    return found
 
 
 def rejection(native, injection, reference):
@@ -138,7 +200,7 @@ def simulate(deck, folder, header, netlist, settings):
     ]
     path = folder / f"model_{deck}.sp"
     path.write_text("\n".join(lines) + "\n")
-    for name in DECKS[deck]:
+    for name in list(DECKS[deck]) + (NOISE_FILES if deck == "noise" else []):
         (folder / name).unlink(missing_ok=True)
 
     log = folder / f"model_{deck}.log"
@@ -172,6 +234,11 @@ def main(argv=None):
     closed = simulate("closed", folder, header, netlist, settings)
     quiet = simulate("quiet", folder, header, netlist, settings)
     found = figures(closed["closed.txt"], quiet["quiet.txt"], closed["reference.txt"])
+
+    # output noise, a model estimate from .noise
+    simulate("noise", folder, header, netlist, settings)
+    found.update(noise_figures(*read_noise(folder / "noise.txt", folder / "noise_total.txt")))
+
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     return 0

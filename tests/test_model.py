@@ -113,3 +113,48 @@ def test_run_without_signoff_fails(tmp_path, monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(psr.ModelError):
         psr.main(["--dir", str(tmp_path)])
+
+
+def write_noise(folder, frequency, density, total=3e-4):
+    spectrum = folder / "noise.txt"
+    spectrum.write_text("frequency onoise_spectrum\n"
+                        + "".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(frequency, density)))
+    totals = folder / "noise_total.txt"
+    totals.write_text(f"onoise_total onoise_total\n{total:.9e} {total:.9e}\n")
+    return spectrum, totals
+
+
+def test_flicker_noise_spots(tmp_path):
+    # 1 uV/rtHz at 10 Hz falling as 1/sqrt(f), sampled ten points a decade
+    frequency = [10 * 10 ** (k / 10) for k in range(61)]
+    density = [1e-6 * math.sqrt(10 / f) for f in frequency]
+    found = psr.noise_figures(*psr.read_noise(*write_noise(tmp_path, frequency, density)))
+    assert found["noise_1khz_nv"] == pytest.approx(100, rel=1e-6)
+    assert found["noise_100khz_nv"] == pytest.approx(10, rel=1e-6)
+    assert found["noise_10hz_10mhz_uv"] == pytest.approx(300, rel=1e-6)
+
+
+def test_noise_between_sweep_points():
+    assert psr.density_at([1e3, 1e4], [4e-8, 4e-9], 10 ** 3.5) == pytest.approx(4e-8 / 10 ** 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("density", [
+    [1e-7, 0.0, 1e-8],
+    [1e-7, -1e-8, 1e-8],
+    [1e-7, float("nan"), 1e-8],
+])
+def test_bad_noise_fails(tmp_path, density):
+    with pytest.raises(psr.ModelError):
+        psr.read_noise(*write_noise(tmp_path, [10, 1e3, 1e7], density))
+
+
+def test_noise_sweep_must_cover_the_band(tmp_path):
+    with pytest.raises(psr.ModelError, match="sweep"):
+        psr.read_noise(*write_noise(tmp_path, [100, 1e3, 1e7], [1e-7, 1e-8, 1e-9]))
+
+
+def test_missing_noise_total_fails(tmp_path):
+    spectrum, totals = write_noise(tmp_path, [10, 1e3, 1e7], [1e-7, 1e-8, 1e-9])
+    totals.unlink()
+    with pytest.raises(psr.ModelError, match="no such"):
+        psr.read_noise(spectrum, totals)
