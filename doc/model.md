@@ -1,0 +1,82 @@
+# Rejection model
+
+The supply ripple reaches VOUT by two paths that nearly cancel at 1 MHz. The native path goes through the pass device and the loop, and the cancelling path goes through ripple_amp, which pushes a current into INJ of refbuf, so VBUF carries an inverted copy of the ripple that the closed loop carries on to VOUT. `model/psr.py` adds the two as complex numbers, as in the reference-buffer analysis of the supply ripple cancellation document (section IV):
+
+    PSR = H_native + H_inj H_ref
+
+After cancellation the residual is far smaller than either path, so the model only agrees with the transistors if each path is right within a few percent and a couple of degrees. A lumped model from C1, N, gm1 and Cc explains the design, but it already misses the native path by 7 to 8 dB. So we measure each path as a whole transfer at 1 MHz, at the corner, on the whole regulator. Every leaf is then loaded by its real neighbours, and the drawn leaves enter as their extracted netlists.
+
+## What each path is measured on
+
+| Path | Transfer | Circuit | Deck |
+|---|---|---|---|
+| H_native | VOUT/VIN | rapsrc_open with VBR at the ripple amplifier held to VIN at AC (and to the generator's VBR at DC), so the injection is quiet | `model/quiet.sp` |
+| H_inj | VBUF/VIN that the injection makes | VBUF/VIN of the product less VBUF/VIN of the quiet circuit | `model/closed.sp`, `model/quiet.sp` |
+| H_ref | VOUT/VBUF of the closed loop | the product with the AC on VREF alone | `model/closed.sp` |
+| transistor PSR | VOUT/VIN | the product, as in the psr bench | `model/closed.sp` |
+
+The decks are fragments. The bench writes a small deck around each one that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the bench fixture and `netlist/rapsrc.spice`, runs ngspice in `$SIGNOFF_DIR` and reads the transfers back from wrdata files. A failed run, an error in the log, or a missing or garbled file stops the bench with a non-zero exit.
+
+## Running it
+
+The bench is `model` in `benches/benches.toml`. It lists all six leaves in `cell`, so signoff hands it the extracted core and the schematics of pass_device and divider:
+
+    signoff sim signoff/rapsrc.toml model --corner tt,ss_hot,ff_hot,ss_cold,ff_cold -j 3
+
+The locked rows model_agreement (at most 3 dB) and model_psr_1mhz (at most -30 dB) judge `psr_error_db` and `psr_1mhz_db` at every corner and both load capacitances, 5 mA, VIN 1.2 V.
+
+## Printed figures
+
+Each path is printed beside the transistor figure that it should match, so a miss can be traced to a path. Magnitudes are in dB and phases in degrees, at 1 MHz.
+
+| Figure | Meaning |
+|---|---|
+| psr_1mhz_db, psr_deg | the model, H_native + H_inj H_ref |
+| psr_transistor_1mhz_db, psr_transistor_deg | VOUT/VIN of the product |
+| psr_error_db | absolute difference of the two in dB |
+| native_1mhz_db, native_deg | H_native (the psr_quiet bench measures the same transfer) |
+| injection_1mhz_db, injection_deg | H_inj |
+| vbuf_transistor_1mhz_db, vbuf_transistor_deg | all of VBUF/VIN in the product, including the buffer's own supply coupling |
+| loop_1mhz_db, loop_deg | H_ref |
+| loop_transistor_1mhz_db, loop_transistor_deg | the closed-loop gain that the injection meets in the product, (PSR - H_native) / H_inj |
+| cancelling_1mhz_db | H_inj H_ref |
+| cancelling_transistor_1mhz_db | PSR - H_native of the product |
+| ratio_pct, ratio_deg | -H_inj H_ref / H_native: 100% and 0 degrees would cancel exactly |
+| noise_1khz_nv, noise_100khz_nv | output noise density in nV/sqrt(Hz), a model estimate from .noise |
+| noise_10hz_10mhz_uv | output noise in uV rms from 10 Hz to 10 MHz, a model estimate from .noise |
+
+## Results
+
+From `signoff sim signoff/rapsrc.toml model` at the five corners, 5 mA, VIN 1.2 V, 200 pF, on the extracted core. At 20 pF every figure in this table is within 0.06 dB and 0.3 degrees of the one at 200 pF.
+
+| Corner | Model PSR | Transistor PSR | Error | H_native | H_inj | H_ref | Ratio |
+|---|---|---|---|---|---|---|---|
+| tt | -57.52 dB | -57.31 dB | 0.21 dB | -23.6 dB, 72.3 deg | -32.3 dB, -80.1 deg | 8.70 dB, -26.4 deg | 100.4%, 1.1 deg |
+| ss_hot | -38.20 dB | -38.23 dB | 0.03 dB | -20.5 dB, 63.3 deg | -29.6 dB, -85.9 deg | 8.04 dB, -34.2 deg | 88.2%, -3.4 deg |
+| ff_hot | -42.85 dB | -42.90 dB | 0.05 dB | -22.7 dB, 72.0 deg | -31.9 dB, -85.4 deg | 8.66 dB, -27.3 deg | 94.3%, -4.7 deg |
+| ss_cold | -44.14 dB | -44.09 dB | 0.05 dB | -23.2 dB, 67.7 deg | -31.8 dB, -79.2 deg | 8.56 dB, -28.0 deg | 100.0%, 5.1 deg |
+| ff_cold | -49.14 dB | -49.10 dB | 0.04 dB | -25.6 dB, 78.7 deg | -34.2 dB, -77.5 deg | 9.01 dB, -21.8 deg | 105.6%, 2.0 deg |
+
+The closed-loop gain that the injection meets in the product agrees with H_ref within 0.003 dB and 0.04 degrees at every corner, so VBUF is the only way by which the injection reaches VOUT. The largest error is at tt, where the cancellation is 34 dB deep and the residual is only 2% of the native path. There a few hundredths of a dB in either path show up as 0.2 dB of PSR.
+
+## Output noise
+
+The noise deck (`model/noise.sp`) runs .noise on the product circuit with the bench's own sources in place, VREF through 10 kOhm and IBIAS from a kit PMOS mirror. The 10 kOhm adds 13 nV/sqrt(Hz) at VREF, about 39 nV/sqrt(Hz) at VOUT, which is small beside the figures below. Before trusting .noise we checked that the kit's poly resistors make noise in it. An rppd of 51 kOhm gave 29.2 nV/sqrt(Hz) against 29.1 from 4kTR at 1 kHz, and an rhigh of 65 kOhm gave 32.9 against 32.8 at 1 MHz (it carries flicker noise at 1 kHz). The sign-off start-up file leaves ngspice on its default solver, which matters because KLU breaks .noise.
+
+| Corner (200 pF) | At 1 kHz | At 100 kHz | 10 Hz to 10 MHz |
+|---|---|---|---|
+| tt | 1361 nV/sqrt(Hz) | 204 nV/sqrt(Hz) | 290 uV rms |
+| ss_hot | 1589 nV/sqrt(Hz) | 243 nV/sqrt(Hz) | 315 uV rms |
+| ff_hot | 1460 nV/sqrt(Hz) | 226 nV/sqrt(Hz) | 325 uV rms |
+| ss_cold | 1399 nV/sqrt(Hz) | 206 nV/sqrt(Hz) | 279 uV rms |
+| ff_cold | 1236 nV/sqrt(Hz) | 185 nV/sqrt(Hz) | 282 uV rms |
+
+Flicker noise dominates at low frequency, since the density falls as 1/sqrt(f) from 10 Hz to 1 kHz. The model does not yet split the noise by leaf.
+
+## Not yet in the model
+
+The VOUT error from the offsets of the leaves referred to the output is not built. The mismatch rows (vout_mismatch_3sigma and psr_mismatch) judge the transistors directly in the meantime.
+
+## Planted fault
+
+`tests/faults/return_capacitor_on_vss.patch` ties the gate of the DC return's MOS capacitor in ripple_amp to VSS in place of REP. The return's corner moves up from about 0.35 MHz, so at 1 MHz the return takes back much of the injection. With the fault applied and the core redrawn, the cancelling path fell to 54% to 60% of the native path, 30 to 42 degrees off, and model_psr_1mhz read -24.9 dB (ss_hot) to -29.0 dB (ff_cold), outside the limit at all five corners and both load capacitances. The model still agreed with the transistors within 0.003 dB, as it should for a real circuit change.
