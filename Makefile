@@ -8,7 +8,7 @@ CROSSINGS := sf fs ss_cold_hv ff_hot_lv sb_cold sb_hot fw_cold fw_hot
 CROSSING_BENCHES := bias_dc bias_start psr psr_quiet buffer_loop error_amp_ac inner_loops loop regulation
 BENCHES := startup regulation psr loop load_step quiescent buffer_loop bias_start range_switch
 
-.PHONY: all main test unit layout rules snapshot signoff times pending gmid sim crossings
+.PHONY: all main test unit layout rules snapshot signoff times pending gmid sim crossings datasheet
 
 all: main
 
@@ -64,3 +64,19 @@ crossings:
 	  signoff sim benches/crossings_all.toml $$bench --corner $$corner --samples 0 2>&1 | grep -E "^($$bench|row) "; \
 	done; done | tee build/crossings.txt
 	$(PYTHON) -m measure.crossings build/crossings.txt | tee build/crossings.md
+
+# datasheet benches at the five corners, then doc/datasheet.md and its plots from them and build/signoff/
+# (make signoff first for the rows, the drawn areas and the crossings)
+SHEET := build/datasheet
+SHEET_SIM := signoff sim $(CONFIG) --samples 0 -j 3
+FIVE := --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+datasheet: layout
+	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=1 --at iload=5e-5,5e-4,1e-3,2e-3,5e-3 --out $(SHEET)/psr_high
+	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=0 --at iload=5e-5,5e-4,1e-3 --out $(SHEET)/psr_low
+	$(SHEET_SIM) psr_quiet_curve --corner tt,ss_hot --at vdd=1.2 --out $(SHEET)/psr_quiet
+	$(SHEET_SIM) $(FIVE) load_regulation --at range_high=0,1 --out $(SHEET)/regulation
+	$(SHEET_SIM) $(FIVE) line_regulation line_step load_step_edges --out $(SHEET)/transient
+	$(SHEET_SIM) $(FIVE) startup_time --at ramp=1e-6,1e-5 --out $(SHEET)/startup
+	$(SHEET_SIM) $(FIVE) quiescent --at range_high=0,1 --out $(SHEET)/quiescent
+	$(SHEET_SIM) loop --corner ff_cold --at cload=2e-10 --at range_high=1 --out $(SHEET)/loop
+	$(PYTHON) doc/datasheet.py

@@ -1,0 +1,723 @@
+"""Writes doc/datasheet.md and its plots from the sign-off run and the make datasheet runs."""
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+DRAWN = ["bias_gen", "ripple_amp", "refbuf", "error_amp"]
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$")
+MISSING = "not measured"
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# sign-off values
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+
+    @property
+    def corner(self):
+        return self.where.split()[0]
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such values file")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != VALUE_COLUMNS:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUE_COLUMNS)}")
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(VALUE_COLUMNS):
+            raise DatasheetError(f"{path}:{number}: {len(row)} columns, {len(VALUE_COLUMNS)} expected")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value {row[2]!r} is not a number") from None
+        if not math.isfinite(value) or not row[0] or not row[1].strip():
+            raise DatasheetError(f"{path}:{number}: empty or non-finite entry")
+        values.append(Value(row[0], row[1], value, row[3]))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+@dataclass
+class Summary:
+    least: float
+    least_where: str
+    typical: float | None
+    greatest: float
+    greatest_where: str
+    count: int
+
+
+def summarize(pairs):
+    """Least, median at tt, greatest of (value, where) pairs; None when there are none."""
+    pairs = [(value, where) for value, where in pairs if value is not None]
+    if not pairs:
+        return None
+    least = min(pairs, key=lambda pair: pair[0])
+    greatest = max(pairs, key=lambda pair: pair[0])
+    typical = [value for value, where in pairs if where.split()[0] == "tt"]
+    return Summary(least[0], least[1], statistics.median(typical) if typical else None,
+                   greatest[0], greatest[1], len(pairs))
+
+
+def summarize_row(values, row):
+    return summarize((value.value, value.where) for value in values if value.row == row)
+
+
+# datasheet runs, read from each run's log because values.csv holds rows only
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    params: dict
+    figures: dict
+    folder: Path
+    source: str
+
+    @property
+    def where(self):
+        words = [self.corner] + [f"{name}={value}" for name, value in sorted(self.params.items())]
+        return " ".join(words)
+
+
+def corner_of(folder_name):
+    found = [corner for corner in CORNERS if folder_name == corner or folder_name.startswith(corner + "_")]
+    if not found:
+        raise DatasheetError(f"{folder_name}: run folder names no known corner")
+    return max(found, key=len)
+
+
+def read_figures(log):
+    figures = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def read_params(deck):
+    """The parameters signoff set for this run: its .param lines of one name, the last of each."""
+    params = {}
+    for line in Path(deck).read_text(errors="replace").splitlines():
+        match = PARAM_LINE.match(line.strip())
+        if match and not match.group(1).startswith("signoff_"):
+            params[match.group(1)] = match.group(2)
+    return params
+
+
+def netlist_source(cells):
+    """Layout when every drawn block came from its extraction, schematic when none did."""
+    if not Path(cells).is_file():
+        return "unknown"
+    text = Path(cells).read_text(errors="replace")
+    extracted = {cell for cell in DRAWN if f"* {cell}, extracted" in text}
+    if extracted == set(DRAWN):
+        return "layout"
+    if not extracted:
+        return "schematic"
+    return "layout of " + ", ".join(sorted(extracted))
+
+
+def read_runs(folder, bench):
+    root = Path(folder) / "spec" / bench
+    if not root.is_dir():
+        return []
+    runs = []
+    for run in sorted(root.iterdir()):
+        log = run / "run.log"
+        if not run.is_dir() or "_sample_" in run.name or not log.is_file():
+            continue
+        params = read_params(run / "run.sp") if (run / "run.sp").is_file() else {}
+        runs.append(Run(bench, corner_of(run.name), params, read_figures(log), run, netlist_source(run / "cells.spice")))
+    return runs
+
+
+def matching(runs, **wanted):
+    chosen = []
+    for run in runs:
+        if all(float(run.params.get(name, "nan")) == float(value) for name, value in wanted.items()):
+            chosen.append(run)
+    return chosen
+
+
+def summarize_figure(runs, figure):
+    """Summary over the runs and the corners whose runs printed no value for the figure."""
+    pairs = []
+    silent = []
+    for run in runs:
+        printed = run.figures.get(figure)
+        if printed:
+            pairs.append((printed[-1], run.where))
+        else:
+            silent.append(run.corner)
+    return summarize(pairs), silent
+
+
+# text
+
+def number(value, digits=3):
+    if value is None:
+        return "-"
+    if value == 0:
+        return "0"
+    magnitude = math.floor(math.log10(abs(value)))
+    decimals = max(0, digits - 1 - magnitude)
+    return f"{value:.{decimals}f}"
+
+
+def corner_note(where):
+    return where.split()[0]
+
+
+def cells(summary, digits=3):
+    if summary is None:
+        return [MISSING, MISSING, MISSING]
+    return [f"{number(summary.least, digits)} ({corner_note(summary.least_where)})",
+            number(summary.typical, digits),
+            f"{number(summary.greatest, digits)} ({corner_note(summary.greatest_where)})"]
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"min {spec['min']}")
+    if "max" in spec:
+        parts.append(f"max {spec['max']}")
+    return ", ".join(parts)
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def read_specs(config):
+    """Every [[spec]] of the configuration and the files it includes, by name."""
+    specs = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop(0)
+        data = tomllib.loads((ROOT / path).read_text() if not path.is_absolute() else path.read_text())
+        include = data.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for spec in data.get("spec", []):
+            specs[spec["name"]] = spec
+    return specs
+
+
+# what the datasheet runs measure: label, folder, bench, figure, unit, conditions, parameters that pick the runs
+
+FURTHER = [
+    ("PSR at 10 kHz", "psr_high", "psr_curve", "psr_10khz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 100 kHz", "psr_high", "psr_curve", "psr_100khz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 1 MHz", "psr_high", "psr_curve", "psr_1mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 10 MHz", "psr_high", "psr_curve", "psr_10mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 100 MHz", "psr_high", "psr_curve", "psr_100mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("Worst PSR, 10 kHz to 100 MHz", "psr_high", "psr_curve", "psr_worst_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 1 MHz, injection held quiet", "psr_quiet", "psr_quiet_curve", "psr_quiet_1mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V, tt and ss_hot only", {}),
+    ("PSR at 10 MHz, injection held quiet", "psr_quiet", "psr_quiet_curve", "psr_quiet_10mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V, tt and ss_hot only", {}),
+    ("Load regulation, high range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 5 mA, 200 pF", {"range_high": 1}),
+    ("Load regulation, low range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 1 mA, 200 pF", {"range_high": 0}),
+    ("Line regulation", "transient", "line_regulation", "line_regulation_mv_per_v", "mV/V", "VIN 1.08 to 1.32 V, 5 mA, high range", {}),
+    ("Line transient, rising VIN", "transient", "line_step", "line_rise_peak_mv", "mV", "VIN 1.2 to 1.32 V in 1 us, 5 mA, 200 pF, peak VOUT deviation", {}),
+    ("Line transient, falling VIN", "transient", "line_step", "line_fall_peak_mv", "mV", "VIN 1.32 to 1.2 V in 1 us, 5 mA, 200 pF, peak VOUT deviation", {}),
+    ("Load step up, undershoot", "transient", "load_step_edges", "step_up_undershoot_mv", "mV", "0.5 to 5 mA in 100 ns, 200 pF, high range", {}),
+    ("Load step up, overshoot after the dip", "transient", "load_step_edges", "step_up_overshoot_mv", "mV", "0.5 to 5 mA in 100 ns, 200 pF, high range", {}),
+    ("Load step down, overshoot", "transient", "load_step_edges", "step_down_overshoot_mv", "mV", "5 to 0.5 mA in 100 ns, 200 pF, high range", {}),
+    ("Load step down, undershoot after the peak", "transient", "load_step_edges", "step_down_undershoot_mv", "mV", "5 to 0.5 mA in 100 ns, 200 pF, high range", {}),
+    ("Start-up time, VIN ramp of 1 us", "startup", "startup_time", "startup_us", "us", "from the start of the VIN ramp until VOUT stays within 0.9 V +-2%, 5 mA, 200 pF", {"ramp": 1e-6}),
+    ("Start-up time, VIN ramp of 10 us", "startup", "startup_time", "startup_us", "us", "as above", {"ramp": 1e-5}),
+    ("VOUT peak at start-up, VIN ramp of 1 us", "startup", "startup_time", "vout_peak", "V", "5 mA, 200 pF", {"ramp": 1e-6}),
+    ("VOUT peak at start-up, VIN ramp of 10 us", "startup", "startup_time", "vout_peak", "V", "5 mA, 200 pF", {"ramp": 1e-5}),
+    ("Quiescent current, high range", "quiescent", "quiescent", "iq_ua", "uA", "50 uA load, 200 pF", {"range_high": 1}),
+    ("Quiescent current, low range", "quiescent", "quiescent", "iq_ua", "uA", "50 uA load, 200 pF", {"range_high": 0}),
+]
+
+LOADS_HIGH = [5e-5, 5e-4, 1e-3, 2e-3, 5e-3]
+LOADS_LOW = [5e-5, 5e-4, 1e-3]
+
+INTRO = """\
+rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V from a noisy 1.08 to 1.32 V rail for a \
+clock generator that sits beside a digital fabric, and carries 50 uA to 1 mA (low range) or 50 uA to 5 mA (high range) \
+into 20 to 200 pF. Its supply rejection at 1 MHz comes from supply ripple cancellation: a ripple amplifier senses VIN \
+against a replica VSG (VBR) and injects a differentiated, inverted copy of the ripple into the reference buffer, so \
+VBUF pre-drives the error amplifier against the ripple and the pass device's VSG stays put. The reference (0.30 V) and \
+the bias current (5 uA) come from outside the block.
+
+The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow and no logic fault."""
+
+PINS = [
+    ("VIN", "1.08 to 1.32 V", "input rail, carries the fabric's ripple"),
+    ("VSS", "0 V", "ground"),
+    ("VOUT", "0.9 V", "output, 50 uA to 5 mA, 20 to 200 pF off-block"),
+    ("VREF", "0.30 V", "reference, drives a MOS gate only"),
+    ("IBIAS", "5 uA", "bias current into an NMOS diode"),
+    ("RANGE_HIGH", "VSS or VIN", "0 selects 50 uA to 1 mA, 1 selects 50 uA to 5 mA"),
+]
+
+CONDITIONS = [
+    ("VIN", "1.08", "1.2", "1.32", "V"),
+    ("Load current, low range", "0.05", "", "1", "mA"),
+    ("Load current, high range", "0.05", "", "5", "mA"),
+    ("Load capacitance", "20", "", "200", "pF"),
+    ("Junction temperature", "0", "27", "105", "C"),
+]
+
+SOURCE_WORDS = {
+    "layout": "extracted layout",
+    "schematic": "schematic",
+    "unknown": "not recorded",
+}
+
+
+def relative(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def source_of(runs):
+    found = {run.source for run in runs}
+    if not found:
+        return SOURCE_WORDS["unknown"]
+    return " and ".join(SOURCE_WORDS.get(source, source) for source in sorted(found))
+
+
+def describe_signoff(folder):
+    if (Path(folder) / "report.json").is_file():
+        return f"the sign-off run `signoff run signoff/rapsrc.toml` in {relative(folder)}"
+    return f"`signoff sim` of the row benches at the five corners without mismatch samples, in {relative(folder)}"
+
+
+@dataclass
+class Sources:
+    signoff: Path
+    datasheet: Path
+    core: Path
+    crossings: Path
+    config: Path = Path("signoff/rapsrc.toml")
+    remarks: list = field(default_factory=list)
+
+
+def spec_rows(sources, values):
+    specs = read_specs(sources.config)
+    rows = []
+    for name, spec in specs.items():
+        bench = spec["figure"].split(".")[0]
+        summary = summarize_row(values, name)
+        runs = read_runs(sources.signoff, bench)
+        if summary is None:
+            if bench == "model":
+                entry = ["model, not built yet"] * 3
+                source = "model"
+            elif spec.get("samples"):
+                entry = ["not in this run (no mismatch samples)"] + ["-"] * 2
+                source = source_of(runs)
+            else:
+                entry = [MISSING] * 3
+                source = source_of(runs)
+        else:
+            entry = cells(summary)
+            source = source_of(runs)
+        rows.append((name, spec, summary, [spec.get("about", name)] + entry
+                     + [spec.get("unit", ""), limit_text(spec), source, f"`{bench}`"]))
+    return rows
+
+
+def thin_margins(rows):
+    """A sentence for each row whose worst value lies within a tenth of its limit."""
+    sentences = []
+    for name, spec, summary, _ in rows:
+        if summary is None or spec.get("stretch"):
+            continue
+        low, high = spec.get("min"), spec.get("max")
+        span = (high - low) if low is not None and high is not None else abs(low if low is not None else high)
+        gaps = []
+        if low is not None:
+            gaps.append((summary.least - low, summary.least, summary.least_where, f"the limit of {low}"))
+        if high is not None:
+            gaps.append((high - summary.greatest, summary.greatest, summary.greatest_where, f"the limit of {high}"))
+        gap, worst, where, limit = min(gaps, key=lambda item: item[0])
+        if span and gap / span < 0.1:
+            sentences.append(f"{spec.get('about', name)}: the worst case is {number(worst, 4)} {spec.get('unit', '')} "
+                             f"at {where}, only {number(abs(gap), 2)} {spec.get('unit', '')} from {limit}, "
+                             "so this is the thinnest margin of the design.")
+    return sentences
+
+
+def further_rows(sources):
+    rows = []
+    found = {}
+    for label, folder, bench, figure, unit, conditions, wanted in FURTHER:
+        runs = matching(read_runs(sources.datasheet / folder, bench), **wanted)
+        summary, silent = summarize_figure(runs, figure)
+        found[(label)] = summary
+        entry = cells(summary)
+        if summary is None:
+            entry = [MISSING + (f" (no run in build/datasheet/{folder})" if not runs else "")] + ["-"] * 2
+        elif silent:
+            entry[1] += f", {MISSING} at {', '.join(silent)}"
+        rows.append([label, conditions] + entry + [unit, source_of(runs), f"`{bench}`"])
+    rows.append(["Output noise", "5 mA, high range", "from the model, not built yet", "-", "-",
+                 "uV rms", "model", "-"])
+    return rows, found
+
+
+def load_table(sources):
+    high = read_runs(sources.datasheet / "psr_high", "psr_curve")
+    low = read_runs(sources.datasheet / "psr_low", "psr_curve")
+    rows = []
+    for load in LOADS_HIGH:
+        line = [f"{number(load * 1e3, 2)} mA"]
+        for runs, loads in ((high, LOADS_HIGH), (low, LOADS_LOW)):
+            if load not in loads:
+                line += ["outside the range"] + ["-"] * 2
+                continue
+            summary, _ = summarize_figure(matching(runs, iload=load), "psr_1mhz_db")
+            line += cells(summary)
+        rows.append(line)
+    return rows, source_of(high + low)
+
+
+def core_areas(sources):
+    import json
+
+    report = Path(sources.core) / "report.json"
+    if not report.is_file():
+        return None
+    figures = json.loads(report.read_text()).get("figures", {})
+    return {cell: figures.get(f"{cell}.area_um2") for cell in DRAWN}
+
+
+def crossing_rows(sources):
+    path = Path(sources.crossings) / "spec" / "values.csv"
+    if not path.is_file():
+        return None
+    values = read_values(path)
+    specs = read_specs("signoff/crossings.toml")
+    rows = []
+    for name in dict.fromkeys(value.row for value in values):
+        summary = summarize_row(values, name)
+        spec = specs.get(name, {})
+        rows.append([spec.get("about", name)] + cells(summary)[::2] + [spec.get("unit", ""), limit_text(spec)])
+    return rows
+
+
+def weak_points(further, quiet_note):
+    sentences = []
+    tenth = further.get("PSR at 10 MHz")
+    if tenth is not None and tenth.greatest > -20:
+        sentences.append(f"Rejection above a few MHz is poor: PSR at 10 MHz is {number(tenth.typical)} dB at tt and "
+                         f"{number(tenth.greatest)} dB at {corner_note(tenth.greatest_where)}, and the worst point "
+                         f"between 10 kHz and 100 MHz reaches {number(further['Worst PSR, 10 kHz to 100 MHz'].greatest)} dB. "
+                         "The specification states rejection at 1 MHz and at DC only." + quiet_note)
+    hundred = further.get("PSR at 100 kHz")
+    one = further.get("PSR at 1 MHz")
+    if hundred is not None and one is not None and hundred.greatest > one.greatest:
+        sentences.append(f"PSR at 100 kHz ({number(hundred.greatest)} dB at {corner_note(hundred.greatest_where)}) is "
+                         f"worse than at 1 MHz ({number(one.greatest)} dB at {corner_note(one.greatest_where)}).")
+    for ramp in ("1 us", "10 us"):
+        peak = further.get(f"VOUT peak at start-up, VIN ramp of {ramp}")
+        if peak is not None and peak.greatest > 0.918:
+            sentences.append(f"With a VIN ramp of {ramp}, VOUT overshoots at start-up to {number(peak.greatest, 4)} V "
+                             f"at {corner_note(peak.greatest_where)} before it settles.")
+    sentences.append("Output noise is not given, because it comes from the model of the rejection paths, "
+                     "which is not built yet. The two model rows of the specification wait for the same model.")
+    return sentences
+
+
+# plots
+
+def read_columns(path):
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such curve file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise DatasheetError(f"{path}: unparsed line") from None
+    if data.ndim != 2 or len(data) < 2:
+        raise DatasheetError(f"{path}: fewer than two points")
+    return {name: data[:, k] for k, name in enumerate(lines[0])}
+
+
+def first_run(runs, corner, curve):
+    for run in runs:
+        if run.corner == corner and (run.folder / curve).is_file():
+            return run
+    raise DatasheetError(f"no {curve} at {corner}")
+
+
+def small_figure(plt, height=2.6):
+    figure, axes = plt.subplots(figsize=(5.2, height), dpi=90)
+    axes.grid(True, which="both", linewidth=0.3)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    import matplotlib.pyplot as plt
+
+    plt.close(figure)
+
+
+def plot_psr(sources, out, plt):
+    on = matching(read_runs(sources.datasheet / "psr_high", "psr_curve"), iload=5e-3)
+    quiet = read_runs(sources.datasheet / "psr_quiet", "psr_quiet_curve")
+    figure, axes = small_figure(plt, 3.0)
+    for corner, colour in (("tt", "tab:blue"), ("ss_hot", "tab:red")):
+        curve = read_columns(first_run(on, corner, "psr_curve.txt").folder / "psr_curve.txt")
+        axes.semilogx(curve["frequency"], curve["psr_db"], color=colour, label=f"{corner}, injection on")
+        curve = read_columns(first_run(quiet, corner, "psr_quiet_curve.txt").folder / "psr_quiet_curve.txt")
+        axes.semilogx(curve["frequency"], curve["psr_db"], color=colour, linestyle="--", label=f"{corner}, held quiet")
+    axes.axhline(-30, color="black", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSR (dB)")
+    axes.legend(fontsize=7)
+    save(figure, out / "psr.png")
+
+
+def plot_loop(sources, out, plt):
+    import numpy as np
+
+    from measure import loop
+
+    runs = matching(read_runs(sources.datasheet / "loop", "loop"), cload=2e-10, range_high=1)
+    run = first_run(runs, "ff_cold", "loop_gate_180.txt")
+    worst = None
+    for path in sorted(run.folder.glob("loop_gate_*.txt")):
+        frequency, probe = loop.read_probe(path)
+        gain = loop.tian_loop_gain(probe["v1"], probe["i1"], probe["v2"], probe["i2"])
+        margin = loop.worst_margin(frequency, gain)
+        if worst is None or margin < worst[0]:
+            worst = (margin, path, frequency, gain)
+    margin, path, frequency, gain = worst
+    load_ma = 0.9 / float(path.stem.split("_")[-1]) * 1e3
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.2, 3.6), dpi=90, sharex=True)
+    upper.semilogx(frequency, 20 * np.log10(np.abs(gain)))
+    lower.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
+    for axes in (upper, lower):
+        axes.grid(True, which="both", linewidth=0.3)
+    upper.axhline(0, color="black", linewidth=0.8)
+    upper.set_ylabel("|T| (dB)")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.set_title(f"ff_cold, 200 pF, high range, {number(load_ma, 2)} mA, GATE break: "
+                    f"margin {margin:.1f} deg", fontsize=8)
+    save(figure, out / "loop.png")
+    return margin, load_ma
+
+
+def plot_transient(sources, out, plt):
+    runs = read_runs(sources.datasheet / "transient", "load_step_edges")
+    figure, axes = small_figure(plt)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        curve = read_columns(first_run(runs, corner, "load_step.txt").folder / "load_step.txt")
+        axes.plot(curve["time"] * 1e6, curve["v(vout)"], label=corner, linewidth=0.9)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.legend(fontsize=7)
+    save(figure, out / "load_step.png")
+
+    runs = matching(read_runs(sources.datasheet / "startup", "startup_time"), ramp=1e-6)
+    figure, axes = small_figure(plt)
+    for corner in ("tt", "ss_cold", "ff_cold"):
+        curve = read_columns(first_run(runs, corner, "startup.txt").folder / "startup.txt")
+        line, = axes.plot(curve["time"] * 1e6, curve["v(vout)"], label=f"VOUT {corner}", linewidth=0.9)
+        axes.plot(curve["time"] * 1e6, curve["v(vin)"], color=line.get_color(), linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V (VIN dotted)")
+    axes.set_xlim(0, 10)
+    axes.legend(fontsize=7)
+    save(figure, out / "startup.png")
+
+
+def plots(sources, out):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    plot_psr(sources, out, plt)
+    result = plot_loop(sources, out, plt)
+    plot_transient(sources, out, plt)
+    return result
+
+
+# document
+
+def write(sources, out, with_plots=True):
+    values = read_values(Path(sources.signoff) / "spec" / "values.csv")
+    rows = spec_rows(sources, values)
+    further, found = further_rows(sources)
+    loads, load_source = load_table(sources)
+    loop_case = plots(sources, out) if with_plots else None
+    quiet = found.get("PSR at 10 MHz, injection held quiet")
+    quiet_note = ""
+    if quiet is not None and quiet.typical is not None:
+        quiet_note = (f" At 10 MHz the injection no longer helps: with it held quiet the PSR is "
+                      f"{number(quiet.typical)} dB at tt.")
+
+    text = [
+        f"<!-- Generated by doc/datasheet.py from {describe_signoff(sources.signoff)} and from the make datasheet "
+        f"runs in {relative(sources.datasheet)}. Edit the script, not this file. -->",
+        "",
+        "# rapsrc datasheet",
+        "",
+        INTRO,
+        "",
+        "## Pins",
+        "",
+        table(["Pin", "Level", "Function"], PINS),
+        "",
+        "## Operating conditions",
+        "",
+        table(["Quantity", "Min", "Typ", "Max", "Unit"], CONDITIONS),
+        "",
+        "The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, 0 C) and "
+        "ff_hot (1.32 V, 105 C), with slow passives on the slow corners and fast passives on the fast ones. "
+        "Rows that state a supply (VIN 1.2 V for the PSR rows) hold it at every corner.",
+        "",
+        "## Electrical characteristics",
+        "",
+        f"These tables are generated by doc/datasheet.py. The first comes from {describe_signoff(sources.signoff)}, "
+        f"the others from the make datasheet runs in {relative(sources.datasheet)}, each figure read from the "
+        "named bench's runs at the five corners. Min and max are taken over the corners and the row's conditions "
+        "(both load capacitances, both ranges where the row names them), with the corner in parentheses. Typ is the "
+        "median at tt. Extracted layout means that bias_gen, ripple_amp, refbuf and error_amp were simulated from "
+        "their extracted layout (capacitance only), and the pass device and the divider from their schematics with "
+        "estimated wire loads.",
+        "",
+        "### Specification rows",
+        "",
+        table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Bench"], [row[3] for row in rows]),
+        "",
+        "### Further characteristics",
+        "",
+        table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source", "Bench"], further),
+        "",
+        "### PSR at 1 MHz against load current",
+        "",
+        f"Bench `psr_curve` at VIN 1.2 V and 200 pF, at the five corners, from {load_source}. Each cell gives "
+        "min, typ and max in dB.",
+        "",
+        table(["Load", "High min", "High typ", "High max", "Low min", "Low typ", "Low max"], loads),
+        "",
+    ]
+
+    crossings = crossing_rows(sources)
+    text += ["### Crossings of process, passives, supply and temperature", ""]
+    if crossings is None:
+        text += [f"Not in this datasheet: {relative(sources.crossings)} holds no values, because "
+                 "`signoff run signoff/crossings.toml` was not run before it.", ""]
+    else:
+        text += [table(["Row", "Min", "Max", "Unit", "Limit"], crossings), ""]
+
+    areas = core_areas(sources)
+    text += ["### Drawn core", ""]
+    if areas is None:
+        text += [f"The drawn areas are not in this datasheet: {relative(sources.core)} holds no report, because "
+                 "`signoff run signoff/core.toml` was not run before it.", ""]
+    else:
+        area_rows = [[cell, number(area, 4) if area is not None else MISSING] for cell, area in areas.items()]
+        if all(area is not None for area in areas.values()):
+            area_rows.append(["core", number(sum(areas.values()), 4)])
+        text += [table(["Block", "Area (um2)"], area_rows), "",
+                 f"Areas from the drawn layout, as `signoff run signoff/core.toml` reports them in "
+                 f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
+
+    text += ["## Weak points", ""]
+    sentences = thin_margins(rows) + weak_points(found, quiet_note)
+    text += [" ".join(sentences), ""]
+
+    text += ["## Curves", ""]
+    if loop_case is None:
+        text += ["The plots were not redrawn in this run.", ""]
+    else:
+        margin, load_ma = loop_case
+        text += [
+            "PSR against frequency at tt and at ss_hot, the worst PSR corner, with the injection on (`psr_curve`) and "
+            "with the ripple amplifier's input held quiet (`psr_quiet_curve`), 5 mA, 200 pF, VIN 1.2 V. The dotted "
+            "line is the -30 dB limit at 1 MHz.",
+            "",
+            "![PSR against frequency](psr.png)",
+            "",
+            f"Loop gain at ff_cold, 200 pF, high range, broken at GATE (`loop`), at the load with the least margin "
+            f"({number(load_ma, 2)} mA, {margin:.1f} deg).",
+            "",
+            "![Loop gain](loop.png)",
+            "",
+            "Load step from 0.5 to 5 mA and back with 100 ns edges into 200 pF (`load_step_edges`).",
+            "",
+            "![Load step](load_step.png)",
+            "",
+            "Start-up from VIN = 0 with a 1 us ramp, 5 mA, 200 pF (`startup_time`).",
+            "",
+            "![Start-up](startup.png)",
+            "",
+            "The drawn core (bias_gen, ripple_amp, refbuf and error_amp), as `make snapshot` draws it.",
+            "",
+            "![The drawn core](core.png)",
+            "",
+        ]
+    (out / "datasheet.md").write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots")
+    parser.add_argument("--signoff", default="build/signoff/rapsrc", help="folder of a rapsrc run with spec/values.csv")
+    parser.add_argument("--datasheet", default="build/datasheet", help="folder of the make datasheet runs")
+    parser.add_argument("--core", default="build/signoff/core")
+    parser.add_argument("--crossings", default="build/signoff/crossings")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--no-plots", action="store_true")
+    args = parser.parse_args(argv)
+    sources = Sources(ROOT / args.signoff, ROOT / args.datasheet, ROOT / args.core, ROOT / args.crossings)
+    try:
+        write(sources, ROOT / args.out, not args.no_plots)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("datasheet", Path(__file__).parent.parent / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(folder, text):
+    path = folder / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_min_typ_max_over_corners(tmp_path):
+    path = write(tmp_path, HEADER
+                 + "psr_1mhz,ss_hot cload=2e-10 range_high=1 vdd=1.2,-38.2,dB,schematic\n"
+                 + "psr_1mhz,tt cload=2e-11 range_high=1 vdd=1.2,-57.4,dB,schematic\n"
+                 + "psr_1mhz,tt cload=2e-10 range_high=1 vdd=1.2,-57.2,dB,schematic\n"
+                 + "psr_1mhz,ff_cold cload=2e-11 range_high=1 vdd=1.2,-61.0,dB,schematic\n"
+                 + "psr_dc,tt cload=2e-11 range_high=1 vdd=1.2,-67.8,dB,schematic\n")
+    summary = datasheet.summarize_row(datasheet.read_values(path), "psr_1mhz")
+    assert summary.least == -61.0 and summary.least_where.startswith("ff_cold")
+    assert summary.greatest == -38.2 and summary.greatest_where.startswith("ss_hot")
+    assert summary.typical == pytest.approx(-57.3)
+    assert summary.count == 4
+
+
+def test_order_does_not_move_the_extremes(tmp_path):
+    lines = ["phase_margin,ff_cold cload=2e-10,46.4,deg,schematic\n", "phase_margin,tt cload=2e-10,60.1,deg,schematic\n"]
+    first = datasheet.summarize_row(datasheet.read_values(write(tmp_path, HEADER + "".join(lines))), "phase_margin")
+    second = datasheet.summarize_row(datasheet.read_values(write(tmp_path, HEADER + "".join(lines[::-1]))), "phase_margin")
+    assert (first.least, first.greatest, first.typical) == (second.least, second.greatest, second.typical) == (46.4, 60.1, 60.1)
+
+
+def test_row_without_values_is_none_not_zero(tmp_path):
+    path = write(tmp_path, HEADER + "psr_dc,tt cload=2e-11,-67.8,dB,schematic\n")
+    assert datasheet.summarize_row(datasheet.read_values(path), "model_psr_1mhz") is None
+    assert datasheet.cells(None) == [datasheet.MISSING] * 3
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,value\npsr_dc,-67.8\n",
+    HEADER + "psr_dc,tt cload=2e-11,about -67,dB,schematic\n",
+    HEADER + "psr_dc,tt cload=2e-11,nan,dB,schematic\n",
+    HEADER + "psr_dc,tt cload=2e-11,-67.8,dB\n",
+    HEADER,
+])
+def test_garbled_file_fails(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(write(tmp_path, text))
+
+
+def test_run_log_figures_and_parameters(tmp_path):
+    run = tmp_path / "spec" / "psr_curve" / "ss_hot_iload_0.001_range_high_1_vdd_1.2"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("psr_1mhz            =  -4.1e+01\npsr_1mhz_db = -41.02\npsr_100mhz_db = \n"
+                                 "up_min = 8.5e-01 at= 1.07e-06\n")
+    (run / "run.sp").write_text(".param vdd=1.08\n.param iload=5e-3\n.param a=1 b=2\n.param vdd=1.2\n"
+                                ".param iload=0.001\n.param range_high=1\n.param signoff_spare0=0\n")
+    (run / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n" for cell in datasheet.DRAWN))
+    (found,) = datasheet.read_runs(tmp_path, "psr_curve")
+    assert found.corner == "ss_hot"
+    assert found.params == {"vdd": "1.2", "iload": "0.001", "range_high": "1"}
+    assert found.figures["psr_1mhz_db"] == [-41.02]
+    assert "psr_100mhz_db" not in found.figures and "up_min" not in found.figures
+    assert found.source == "layout"
+    assert datasheet.matching([found], iload=1e-3) == [found]
+    assert datasheet.matching([found], iload=5e-3) == []
+    summary, silent = datasheet.summarize_figure([found], "psr_100mhz_db")
+    assert summary is None and silent == ["ss_hot"]
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_of("nominal_iload_1")
+    assert datasheet.corner_of("ss_cold_ramp_1e-06") == "ss_cold"
