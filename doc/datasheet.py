@@ -250,9 +250,13 @@ FURTHER = [
     ("PSR at 10 MHz, injection held quiet", "psr_quiet", "psr_quiet_curve", "psr_quiet_10mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V, tt and ss_hot only", {}),
     ("Load regulation, high range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 5 mA, 200 pF", {"range_high": 1}),
     ("Load regulation, low range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 1 mA, 200 pF", {"range_high": 0}),
-    ("Line regulation", "transient", "line_regulation", "line_regulation_mv_per_v", "mV/V", "VIN 1.08 to 1.32 V, 5 mA, high range", {}),
-    ("Line transient, rising VIN", "transient", "line_step", "line_rise_peak_mv", "mV", "VIN 1.2 to 1.32 V in 1 us, 5 mA, 200 pF, peak VOUT deviation", {}),
-    ("Line transient, falling VIN", "transient", "line_step", "line_fall_peak_mv", "mV", "VIN 1.32 to 1.2 V in 1 us, 5 mA, 200 pF, peak VOUT deviation", {}),
+    ("Line regulation", "transient", "line_regulation", "line_regulation_mv_per_v", "mV/V",
+     "VIN ramped in 1 us from the corner's supply to the far end of 1.08 to 1.32 V (1.2 to 1.32 V at tt), 5 mA", {}),
+    ("Line transient, first edge", "transient", "line_step", "line_away_peak_mv", "mV",
+     "VIN stepped 0.12 V in 1 us from the corner's supply into the range (up at tt and ss, down at ff), 5 mA, "
+     "200 pF, peak VOUT deviation", {}),
+    ("Line transient, return edge", "transient", "line_step", "line_back_peak_mv", "mV",
+     "VIN stepped back to the corner's supply in 1 us, peak VOUT deviation", {}),
     ("Load step up, undershoot", "transient", "load_step_edges", "step_up_undershoot_mv", "mV", "0.5 to 5 mA in 100 ns, 200 pF, high range", {}),
     ("Load step up, overshoot after the dip", "transient", "load_step_edges", "step_up_overshoot_mv", "mV", "0.5 to 5 mA in 100 ns, 200 pF, high range", {}),
     ("Load step down, overshoot", "transient", "load_step_edges", "step_down_overshoot_mv", "mV", "5 to 0.5 mA in 100 ns, 200 pF, high range", {}),
@@ -435,6 +439,33 @@ def crossing_rows(sources):
         spec = specs.get(name, {})
         rows.append([spec.get("about", name)] + cells(summary)[::2] + [spec.get("unit", ""), limit_text(spec)])
     return rows
+
+
+def load_weak_points(sources):
+    """Sentences on the load sweep: every load and range above -30 dB at 1 MHz, and the worst rejection at 10 kHz."""
+    sentences = []
+    runs = []
+    short = []
+    for folder, name, loads in (("psr_high", "high", LOADS_HIGH), ("psr_low", "low", LOADS_LOW)):
+        found = read_runs(sources.datasheet / folder, "psr_curve")
+        runs += found
+        for load in loads:
+            for run in matching(found, iload=load):
+                value = (run.figures.get("psr_1mhz_db") or [None])[-1]
+                if value is not None and value > -30:
+                    short.append(f"{number(load * 1e3, 2)} mA in the {name} range at {run.corner} ({number(value)} dB)")
+    if short:
+        sentences.append("The -30 dB row of the specification is stated at 5 mA in the high range. At other loads "
+                         "PSR at 1 MHz is poor in these cases: " + ", ".join(short) + ".")
+    low = [(run.figures["psr_10khz_db"][-1], run) for run in runs if run.figures.get("psr_10khz_db")]
+    if low:
+        value, run = max(low, key=lambda pair: pair[0])
+        if value > -50:
+            range_name = "high" if float(run.params.get("range_high", 1)) > 0.5 else "low"
+            sentences.append(f"Rejection at low frequency is poor there too: the weakest PSR at 10 kHz is "
+                             f"{number(value)} dB, at {run.corner} with {number(float(run.params['iload']) * 1e3, 2)} mA "
+                             f"in the {range_name} range, against the -50 dB that the specification asks at DC at 5 mA.")
+    return sentences
 
 
 def weak_points(further, quiet_note):
@@ -665,7 +696,7 @@ def write(sources, out, with_plots=True):
                  f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
 
     text += ["## Weak points", ""]
-    sentences = thin_margins(rows) + weak_points(found, quiet_note)
+    sentences = thin_margins(rows) + load_weak_points(sources) + weak_points(found, quiet_note)
     text += [" ".join(sentences), ""]
 
     text += ["## Curves", ""]

@@ -11,7 +11,7 @@ rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V fro
  RANGE_HIGH ─────────────────► error_amp legs, pass segments
 ```
 
-Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
+Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
 
 The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow and no logic fault.
 
@@ -88,7 +88,7 @@ The drawn core's own rows in `signoff/core.toml` (tt, ss_hot and ff_cold) are al
 
 ## Tools and commands
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with KLayout's module (`$PYTHON_EXE`) for the layout, KLayout, Magic and netgen for DRC, extraction and LVS, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` is signed off. `signoff run signoff/rapsrc.toml` judges the whole regulator against the specification, `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and one row on each block), and `signoff run signoff/crossings.toml` keeps the crossings that came closest as rows of our own. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
+The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for the datasheet's plots, which only `make datasheet` draws), a Python with KLayout's module (`$PYTHON_EXE`) for the layout, KLayout, Magic and netgen for DRC, extraction and LVS, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` is signed off. `signoff run signoff/rapsrc.toml` judges the whole regulator against the specification, `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and one row on each block), and `signoff run signoff/crossings.toml` keeps the crossings that came closest as rows of our own. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -100,5 +100,6 @@ The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 w
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossings` | each block's shortest bench at the eight crossings, outside CI, with the table of `doc/crossings.md` |
 | `make gmid CORNER=ss` | the gm/ID tables, written to `build/gmid/` |
+| `make datasheet` | the datasheet benches at the five corners into `build/datasheet/`, then `doc/datasheet.py`, which writes `doc/datasheet.md` and its plots from them and from the runs of `make signoff` |
 
 `.ci/run` installs the Debian and Python packages it uses where they are missing and calls `make test`.
