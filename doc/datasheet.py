@@ -146,7 +146,7 @@ def netlist_source(cells):
         return "layout"
     if not extracted:
         return "schematic"
-    return "layout of " + ", ".join(sorted(extracted))
+    return "extracted layout of " + ", ".join(sorted(extracted))
 
 
 def read_runs(folder, bench):
@@ -196,6 +196,10 @@ def number(value, digits=3):
     return f"{value:.{decimals}f}"
 
 
+def load_text(load):
+    return f"{load * 1e6:.0f} uA" if load < 1e-3 else f"{load * 1e3:g} mA"
+
+
 def corner_note(where):
     return where.split()[0]
 
@@ -224,16 +228,14 @@ def table(header, rows):
 
 
 def read_specs(config):
-    """Every [[spec]] of the configuration and the files it includes, by name."""
+    """Every [[spec]] of the configuration, those of its included files first, by name."""
+    data = tomllib.loads((ROOT / config).read_text())
+    include = data.get("include", [])
     specs = {}
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop(0)
-        data = tomllib.loads((ROOT / path).read_text() if not path.is_absolute() else path.read_text())
-        include = data.get("include", [])
-        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
-        for spec in data.get("spec", []):
-            specs[spec["name"]] = spec
+    for name in [include] if isinstance(include, str) else include:
+        specs.update(read_specs(name))
+    for spec in data.get("spec", []):
+        specs[spec["name"]] = spec
     return specs
 
 
@@ -242,14 +244,16 @@ def read_specs(config):
 FURTHER = [
     ("PSR at 10 kHz", "psr_high", "psr_curve", "psr_10khz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
     ("PSR at 100 kHz", "psr_high", "psr_curve", "psr_100khz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 500 kHz", "psr_high", "psr_curve", "psr_500khz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
     ("PSR at 1 MHz", "psr_high", "psr_curve", "psr_1mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
+    ("PSR at 2 MHz", "psr_high", "psr_curve", "psr_2mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
     ("PSR at 10 MHz", "psr_high", "psr_curve", "psr_10mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
     ("PSR at 100 MHz", "psr_high", "psr_curve", "psr_100mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
     ("Worst PSR, 10 kHz to 100 MHz", "psr_high", "psr_curve", "psr_worst_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V", {"iload": 5e-3}),
     ("PSR at 1 MHz, injection held quiet", "psr_quiet", "psr_quiet_curve", "psr_quiet_1mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V, tt and ss_hot only", {}),
     ("PSR at 10 MHz, injection held quiet", "psr_quiet", "psr_quiet_curve", "psr_quiet_10mhz_db", "dB", "5 mA, high range, 200 pF, VIN 1.2 V, tt and ss_hot only", {}),
-    ("Load regulation, high range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 5 mA, 200 pF", {"range_high": 1}),
-    ("Load regulation, low range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 1 mA, 200 pF", {"range_high": 0}),
+    ("Load regulation, high range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 5 mA, 200 pF (negative: VOUT falls)", {"range_high": 1}),
+    ("Load regulation, low range", "regulation", "load_regulation", "load_regulation_mv_per_ma", "mV/mA", "50 uA to 1 mA, 200 pF (negative: VOUT falls)", {"range_high": 0}),
     ("Line regulation", "transient", "line_regulation", "line_regulation_mv_per_v", "mV/V",
      "VIN ramped in 1 us from the corner's supply to the far end of 1.08 to 1.32 V (1.2 to 1.32 V at tt), 5 mA", {}),
     ("Line transient, first edge", "transient", "line_step", "line_away_peak_mv", "mV",
@@ -321,15 +325,22 @@ def source_of(runs):
     return " and ".join(SOURCE_WORDS.get(source, source) for source in sorted(found))
 
 
-def describe_signoff(folder):
-    if (Path(folder) / "report.json").is_file():
-        return f"the sign-off run `signoff run signoff/rapsrc.toml` in {relative(folder)}"
-    return f"`signoff sim` of the row benches at the five corners without mismatch samples, in {relative(folder)}"
+def describe_signoff(folders):
+    words = []
+    for folder in folders:
+        if (Path(folder) / "report.json").is_file():
+            words.append(f"the sign-off run `signoff run signoff/rapsrc.toml` in {relative(folder)}")
+        else:
+            benches = sorted(path.name for path in (Path(folder) / "spec").iterdir() if path.is_dir()) \
+                if (Path(folder) / "spec").is_dir() else []
+            words.append(f"`signoff sim` of {', '.join(benches) or 'no bench'} at the five corners without "
+                         f"mismatch samples in {relative(folder)}")
+    return " and ".join(words)
 
 
 @dataclass
 class Sources:
-    signoff: Path
+    signoff: list
     datasheet: Path
     core: Path
     crossings: Path
@@ -343,7 +354,7 @@ def spec_rows(sources, values):
     for name, spec in specs.items():
         bench = spec["figure"].split(".")[0]
         summary = summarize_row(values, name)
-        runs = read_runs(sources.signoff, bench)
+        runs = [run for folder in sources.signoff for run in read_runs(folder, bench)]
         if summary is None:
             if bench == "model":
                 entry = ["model, not built yet"] * 3
@@ -363,23 +374,23 @@ def spec_rows(sources, values):
 
 
 def thin_margins(rows):
-    """A sentence for each row whose worst value lies within a tenth of its limit."""
+    """A sentence for each row whose worst corner uses more than four fifths of the room from typical to limit."""
     sentences = []
     for name, spec, summary, _ in rows:
-        if summary is None or spec.get("stretch"):
+        if summary is None or summary.typical is None or spec.get("stretch"):
             continue
-        low, high = spec.get("min"), spec.get("max")
-        span = (high - low) if low is not None and high is not None else abs(low if low is not None else high)
-        gaps = []
-        if low is not None:
-            gaps.append((summary.least - low, summary.least, summary.least_where, f"the limit of {low}"))
-        if high is not None:
-            gaps.append((high - summary.greatest, summary.greatest, summary.greatest_where, f"the limit of {high}"))
-        gap, worst, where, limit = min(gaps, key=lambda item: item[0])
-        if span and gap / span < 0.1:
-            sentences.append(f"{spec.get('about', name)}: the worst case is {number(worst, 4)} {spec.get('unit', '')} "
-                             f"at {where}, only {number(abs(gap), 2)} {spec.get('unit', '')} from {limit}, "
-                             "so this is the thinnest margin of the design.")
+        sides = []
+        if "min" in spec:
+            sides.append((spec["min"], summary.least, summary.least_where))
+        if "max" in spec:
+            sides.append((spec["max"], summary.greatest, summary.greatest_where))
+        for limit, worst, where in sides:
+            room = abs(summary.typical - limit)
+            if room and abs(worst - limit) < 0.2 * room:
+                unit = spec.get("unit", "")
+                sentences.append(f"{spec.get('about', name)} is thin: {number(worst, 4)} {unit} at {where}, "
+                                 f"{number(abs(worst - limit), 2)} {unit} from the limit of {limit} {unit}, "
+                                 f"while the typical value is {number(summary.typical, 4)} {unit}.")
     return sentences
 
 
@@ -406,7 +417,7 @@ def load_table(sources):
     low = read_runs(sources.datasheet / "psr_low", "psr_curve")
     rows = []
     for load in LOADS_HIGH:
-        line = [f"{number(load * 1e3, 2)} mA"]
+        line = [load_text(load)]
         for runs, loads in ((high, LOADS_HIGH), (low, LOADS_LOW)):
             if load not in loads:
                 line += ["outside the range"] + ["-"] * 2
@@ -453,7 +464,7 @@ def load_weak_points(sources):
             for run in matching(found, iload=load):
                 value = (run.figures.get("psr_1mhz_db") or [None])[-1]
                 if value is not None and value > -30:
-                    short.append(f"{number(load * 1e3, 2)} mA in the {name} range at {run.corner} ({number(value)} dB)")
+                    short.append(f"{load_text(load)} in the {name} range at {run.corner} ({number(value)} dB)")
     if short:
         sentences.append("The -30 dB row of the specification is stated at 5 mA in the high range. At other loads "
                          "PSR at 1 MHz is poor in these cases: " + ", ".join(short) + ".")
@@ -463,19 +474,38 @@ def load_weak_points(sources):
         if value > -50:
             range_name = "high" if float(run.params.get("range_high", 1)) > 0.5 else "low"
             sentences.append(f"Rejection at low frequency is poor there too: the weakest PSR at 10 kHz is "
-                             f"{number(value)} dB, at {run.corner} with {number(float(run.params['iload']) * 1e3, 2)} mA "
+                             f"{number(value)} dB, at {run.corner} with {load_text(float(run.params['iload']))} "
                              f"in the {range_name} range, against the -50 dB that the specification asks at DC at 5 mA.")
     return sentences
 
 
-def weak_points(further, quiet_note):
+def weak_points(further, quiet_note, specs):
     sentences = []
+    release = further.get("Load step down, overshoot")
+    catch = further.get("Load step up, undershoot")
+    if release is not None and catch is not None and release.greatest > catch.greatest:
+        sentences.append(f"The release edge of the load step is worse than the step that the specification limits: "
+                         f"VOUT overshoots by {number(release.greatest)} mV at {corner_note(release.greatest_where)} "
+                         f"when 5 mA falls to 0.5 mA, against an undershoot of {number(catch.greatest)} mV on the "
+                         "rising edge. The specification sets no limit on the overshoot.")
+    iq = further.get("Quiescent current, high range")
+    limit = specs.get("iq_high_range", {}).get("max")
+    if iq is not None and limit is not None and iq.greatest > 0.9 * limit:
+        sentences.append(f"Quiescent current in the high range rises to {number(iq.greatest)} uA at "
+                         f"{corner_note(iq.greatest_where)}, close to the {limit} uA that the specification "
+                         "allows at tt only.")
     tenth = further.get("PSR at 10 MHz")
     if tenth is not None and tenth.greatest > -20:
         sentences.append(f"Rejection above a few MHz is poor: PSR at 10 MHz is {number(tenth.typical)} dB at tt and "
                          f"{number(tenth.greatest)} dB at {corner_note(tenth.greatest_where)}, and the worst point "
                          f"between 10 kHz and 100 MHz reaches {number(further['Worst PSR, 10 kHz to 100 MHz'].greatest)} dB. "
                          "The specification states rejection at 1 MHz and at DC only." + quiet_note)
+    one, two = further.get("PSR at 1 MHz"), further.get("PSR at 2 MHz")
+    if one is not None and two is not None and one.typical is not None and two.typical - one.typical > 10:
+        sentences.append(f"At tt the cancellation makes a narrow notch at 1 MHz: PSR is {number(one.typical)} dB there "
+                         f"but {number(two.typical)} dB at 2 MHz (worst {number(two.greatest)} dB at "
+                         f"{corner_note(two.greatest_where)}), so the headline figure holds for ripple near 1 MHz "
+                         "and not for a band around it.")
     hundred = further.get("PSR at 100 kHz")
     one = further.get("PSR at 1 MHz")
     if hundred is not None and one is not None and hundred.greatest > one.greatest:
@@ -539,7 +569,7 @@ def plot_psr(sources, out, plt):
         axes.semilogx(curve["frequency"], curve["psr_db"], color=colour, label=f"{corner}, injection on")
         curve = read_columns(first_run(quiet, corner, "psr_quiet_curve.txt").folder / "psr_quiet_curve.txt")
         axes.semilogx(curve["frequency"], curve["psr_db"], color=colour, linestyle="--", label=f"{corner}, held quiet")
-    axes.axhline(-30, color="black", linewidth=0.8, linestyle=":")
+    axes.plot([0.7e6, 1.4e6], [-30, -30], color="black", linewidth=2)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSR (dB)")
     axes.legend(fontsize=7)
@@ -571,7 +601,7 @@ def plot_loop(sources, out, plt):
     upper.set_ylabel("|T| (dB)")
     lower.set_ylabel("phase (deg)")
     lower.set_xlabel("frequency (Hz)")
-    upper.set_title(f"ff_cold, 200 pF, high range, {number(load_ma, 2)} mA, GATE break: "
+    upper.set_title(f"ff_cold, 200 pF, high range, {load_text(load_ma / 1e3)}, GATE break: "
                     f"margin {margin:.1f} deg", fontsize=8)
     save(figure, out / "loop.png")
     return margin, load_ma
@@ -616,7 +646,7 @@ def plots(sources, out):
 # document
 
 def write(sources, out, with_plots=True):
-    values = read_values(Path(sources.signoff) / "spec" / "values.csv")
+    values = [value for folder in sources.signoff for value in read_values(Path(folder) / "spec" / "values.csv")]
     rows = spec_rows(sources, values)
     further, found = further_rows(sources)
     loads, load_source = load_table(sources)
@@ -696,8 +726,9 @@ def write(sources, out, with_plots=True):
                  f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
 
     text += ["## Weak points", ""]
-    sentences = thin_margins(rows) + load_weak_points(sources) + weak_points(found, quiet_note)
-    text += [" ".join(sentences), ""]
+    sentences = thin_margins(rows) + load_weak_points(sources) + weak_points(found, quiet_note, read_specs(sources.config))
+    for sentence in sentences:
+        text += [sentence, ""]
 
     text += ["## Curves", ""]
     if loop_case is None:
@@ -706,13 +737,13 @@ def write(sources, out, with_plots=True):
         margin, load_ma = loop_case
         text += [
             "PSR against frequency at tt and at ss_hot, the worst PSR corner, with the injection on (`psr_curve`) and "
-            "with the ripple amplifier's input held quiet (`psr_quiet_curve`), 5 mA, 200 pF, VIN 1.2 V. The dotted "
-            "line is the -30 dB limit at 1 MHz.",
+            "with the ripple amplifier's input held quiet (`psr_quiet_curve`), 5 mA, 200 pF, VIN 1.2 V. The black "
+            "bar is the -30 dB limit at 1 MHz.",
             "",
             "![PSR against frequency](psr.png)",
             "",
             f"Loop gain at ff_cold, 200 pF, high range, broken at GATE (`loop`), at the load with the least margin "
-            f"({number(load_ma, 2)} mA, {margin:.1f} deg).",
+            f"({load_text(load_ma / 1e3)}, {margin:.1f} deg).",
             "",
             "![Loop gain](loop.png)",
             "",
@@ -734,14 +765,15 @@ def write(sources, out, with_plots=True):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots")
-    parser.add_argument("--signoff", default="build/signoff/rapsrc", help="folder of a rapsrc run with spec/values.csv")
+    parser.add_argument("--signoff", nargs="+", default=["build/signoff/rapsrc"],
+                        help="folders of rapsrc runs, each with spec/values.csv")
     parser.add_argument("--datasheet", default="build/datasheet", help="folder of the make datasheet runs")
     parser.add_argument("--core", default="build/signoff/core")
     parser.add_argument("--crossings", default="build/signoff/crossings")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--no-plots", action="store_true")
     args = parser.parse_args(argv)
-    sources = Sources(ROOT / args.signoff, ROOT / args.datasheet, ROOT / args.core, ROOT / args.crossings)
+    sources = Sources([ROOT / folder for folder in args.signoff], ROOT / args.datasheet, ROOT / args.core, ROOT / args.crossings)
     try:
         write(sources, ROOT / args.out, not args.no_plots)
     except DatasheetError as error:
