@@ -2,12 +2,13 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import statistics
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -345,7 +346,6 @@ class Sources:
     core: Path
     crossings: Path
     config: Path = Path("signoff/rapsrc.toml")
-    remarks: list = field(default_factory=list)
 
 
 def spec_rows(sources, values):
@@ -400,12 +400,12 @@ def further_rows(sources):
     for label, folder, bench, figure, unit, conditions, wanted in FURTHER:
         runs = matching(read_runs(sources.datasheet / folder, bench), **wanted)
         summary, silent = summarize_figure(runs, figure)
-        found[(label)] = summary
+        found[label] = summary
         entry = cells(summary)
         if summary is None:
-            entry = [MISSING + (f" (no run in build/datasheet/{folder})" if not runs else "")] + ["-"] * 2
+            entry = [MISSING + (f" (no run in {relative(sources.datasheet / folder)})" if not runs else "")] + ["-"] * 2
         elif silent:
-            entry[1] += f", {MISSING} at {', '.join(silent)}"
+            entry[2] += f", {MISSING} at {', '.join(silent)}"
         rows.append([label, conditions] + entry + [unit, source_of(runs), f"`{bench}`"])
     rows.append(["Output noise", "5 mA, high range", "from the model, not built yet", "-", "-",
                  "uV rms", "model", "-"])
@@ -429,8 +429,6 @@ def load_table(sources):
 
 
 def core_areas(sources):
-    import json
-
     report = Path(sources.core) / "report.json"
     if not report.is_file():
         return None

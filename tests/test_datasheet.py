@@ -85,3 +85,12 @@ def test_unknown_corner_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.corner_of("nominal_iload_1")
     assert datasheet.corner_of("ss_cold_ramp_1e-06") == "ss_cold"
+
+
+def test_missing_runs_say_so(tmp_path):
+    sources = datasheet.Sources([tmp_path], tmp_path / "datasheet", tmp_path / "core", tmp_path / "crossings")
+    rows, found = datasheet.further_rows(sources)
+    assert all(summary is None for summary in found.values())
+    for row in rows:
+        assert row[2].startswith(datasheet.MISSING) or row[2] == "from the model, not built yet"
+        assert "0" not in row[3:5]
