@@ -274,6 +274,13 @@ FURTHER = [
     ("Quiescent current, low range", "quiescent", "quiescent", "iq_ua", "uA", "50 uA load, 200 pF", {"range_high": 0}),
 ]
 
+# model estimates of the output noise, from .noise of the whole regulator
+NOISE = [
+    ("Output noise density at 1 kHz", "noise_1khz_nv", "nV/rtHz"),
+    ("Output noise density at 100 kHz", "noise_100khz_nv", "nV/rtHz"),
+    ("Output noise, 10 Hz to 10 MHz", "noise_10hz_10mhz_uv", "uV rms"),
+]
+
 LOADS_HIGH = [5e-5, 5e-4, 1e-3, 2e-3, 5e-3]
 LOADS_LOW = [5e-5, 5e-4, 1e-3]
 
@@ -356,10 +363,7 @@ def spec_rows(sources, values):
         summary = summarize_row(values, name)
         runs = [run for folder in sources.signoff for run in read_runs(folder, bench)]
         if summary is None:
-            if bench == "model":
-                entry = ["model, not built yet"] * 3
-                source = "model"
-            elif spec.get("samples"):
+            if spec.get("samples"):
                 entry = ["not in this run (no mismatch samples)"] + ["-"] * 2
                 source = source_of(runs)
             else:
@@ -368,6 +372,8 @@ def spec_rows(sources, values):
         else:
             entry = cells(summary)
             source = source_of(runs)
+        if bench == "model":
+            source = "model, on " + source
         rows.append((name, spec, summary, [spec.get("about", name)] + entry
                      + [spec.get("unit", ""), limit_text(spec), source, f"`{bench}`"]))
     return rows
@@ -407,8 +413,18 @@ def further_rows(sources):
         elif silent:
             entry[2] += f", {MISSING} at {', '.join(silent)}"
         rows.append([label, conditions] + entry + [unit, source_of(runs), f"`{bench}`"])
-    rows.append(["Output noise", "5 mA, high range", "from the model, not built yet", "-", "-",
-                 "uV rms", "model", "-"])
+    # the model bench runs in the sign-off, so its noise estimate is read from those runs
+    model_runs = [run for folder in sources.signoff for run in matching(read_runs(folder, "model"), cload=2e-10)]
+    for label, figure, unit in NOISE:
+        summary, silent = summarize_figure(model_runs, figure)
+        found[label] = summary
+        entry = cells(summary)
+        if summary is None:
+            entry = [MISSING + (" (no model run)" if not model_runs else "")] + ["-"] * 2
+        elif silent:
+            entry[2] += f", {MISSING} at {', '.join(silent)}"
+        rows.append([label, "5 mA, high range, VIN 1.2 V, 200 pF", *entry, unit,
+                     "model estimate, on " + source_of(model_runs), "`model`"])
     return rows, found
 
 
@@ -514,8 +530,15 @@ def weak_points(further, quiet_note, specs):
         if peak is not None and peak.greatest > 0.918:
             sentences.append(f"With a VIN ramp of {ramp}, VOUT overshoots at start-up to {number(peak.greatest, 4)} V "
                              f"at {corner_note(peak.greatest_where)} before it settles.")
-    sentences.append("Output noise is not given, because it comes from the model of the rejection paths, "
-                     "which is not built yet. The two model rows of the specification wait for the same model.")
+    noise = further.get("Output noise, 10 Hz to 10 MHz")
+    spot = further.get("Output noise density at 1 kHz")
+    if noise is None:
+        sentences.append("Output noise is not given, because the model bench printed no noise figure in this run.")
+    elif spot is not None:
+        sentences.append(f"The output noise is high for a clock supply: {number(spot.typical)} nV/rtHz at 1 kHz at tt, "
+                         f"mostly flicker noise, and {number(noise.greatest)} uV rms from 10 Hz to 10 MHz at "
+                         f"{corner_note(noise.greatest_where)}. It is a model estimate from .noise with the testbench's "
+                         "own VREF and IBIAS sources in place, and it is not yet split by block.")
     return sentences
 
 
