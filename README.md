@@ -11,7 +11,7 @@ rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V fro
  RANGE_HIGH ─────────────────► error_amp legs, pass segments
 ```
 
-Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
+Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the model of the rejection paths (`model/psr.py`, the bench `model`) in `doc/model.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
 
 The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow and no logic fault.
 
@@ -41,7 +41,7 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (2026-12-24), which took 777 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met except the two model rows, which wait for the model.
+All figures come from one run of `.ci/run` on a clean clone (2026-12-24), which took 953 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Judged on | Status |
 |---|---|---|---|---|---|
@@ -58,8 +58,8 @@ All figures come from one run of `.ci/run` on a clean clone (2026-12-24), which 
 | Reference buffer phase margin, loaded by the error amplifier input | at least 45 deg | 53.33 deg | ff_cold | extracted core | met |
 | Worst phase margin of the inner feedback loops: the error amplifier's gain boosters and the bias generator's regulated cascode | at least 45 deg | 88.649 deg | ff_cold range_high=0 | extracted core | met |
 | Supply-tracking bias generator settles after a VIN ramp of 1 us or 100 us | at most 20 us | 0.012407 us | ss_hot ramp=1e-06 | extracted core | met |
-| Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | not measured | - | - | pending, the model is not built yet |
-| Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | not measured | - | - | pending, the model is not built yet |
+| Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | 0.2104 dB | tt cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
+| Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -38.197 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
 | Vout within 2% at 50 uA in both ranges, every corner | at least 0.882, at most 0.918 V | 0.88714 V | ff_hot cload=2e-11 iload=5e-05 range_high=0 | extracted core | met |
 | Vout within 5% while RANGE_HIGH changes under 1 mA | at least 0.855, at most 0.945 V | 0.87287 V | ff_hot cload=2e-10 | extracted core | met |
 | Vout stays below 0.99 V when IBIAS arrives 20 us after VIN | at most 0.99 V | 0.95915 V | ss_cold cload=2e-10 ibias_delay=2e-05 range_high=1 | extracted core | met |
