@@ -156,10 +156,12 @@ def read_runs(folder, bench):
         return []
     runs = []
     for run in sorted(root.iterdir()):
-        log = run / "run.log"
+        # a deck leaves run.sp and run.log, a command bench header.spice and command.log
+        log = run / "run.log" if (run / "run.log").is_file() else run / "command.log"
         if not run.is_dir() or "_sample_" in run.name or not log.is_file():
             continue
-        params = read_params(run / "run.sp") if (run / "run.sp").is_file() else {}
+        deck = run / "run.sp" if (run / "run.sp").is_file() else run / "header.spice"
+        params = read_params(deck) if deck.is_file() else {}
         runs.append(Run(bench, corner_of(run.name), params, read_figures(log), run, netlist_source(run / "cells.spice")))
     return runs
 
