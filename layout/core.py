@@ -299,6 +299,13 @@ def resistor_bank(sketch, params, units, x, y, ends_up, pcell="rppd"):
     return pads[0], pads[-1]
 
 
+def close_channel(sketch, ports):
+    """VSS reaches the channel at the ring's left side, then every track is drawn with its ports labelled."""
+    sketch.square("via1", RING / 2, sketch.tracks["VSS"], 0.19)
+    sketch.taps["VSS"].append(RING / 2)
+    sketch.draw_tracks(ports, RING + 0.4)
+
+
 def draw_bias_gen(layout):
     devices = read_netlist("bias_gen")
     sketch = Sketch(layout, "bias_gen")
@@ -366,12 +373,7 @@ def draw_bias_gen(layout):
     bank_right = bank_x + max(low_units, high_units) * RES_PITCH
     high_top = bank_high + 0.61 + um(params["l"]) / high_units + 0.43
 
-    # VSS reaches the channel at the ring's left side
-    vss = sketch.tracks["VSS"]
-    sketch.square("via1", RING / 2, vss, 0.19)
-    sketch.taps["VSS"].append(RING / 2)
-
-    sketch.draw_tracks(ports, RING + 0.4)
+    close_channel(sketch, ports)
 
     # substrate ring
     width = bank_right + 1.2
@@ -461,12 +463,7 @@ def draw_refbuf(layout):
         sketch.device("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 3},
                       width - RING / 2 - 0.105, y - 0.5)
 
-    # VSS reaches the channel at the ring's left side
-    vss = sketch.tracks["VSS"]
-    sketch.square("via1", RING / 2, vss, 0.19)
-    sketch.taps["VSS"].append(RING / 2)
-
-    sketch.draw_tracks(ports, RING + 0.4)
+    close_channel(sketch, ports)
 
     ring(sketch, 0, 0, width, height)
     sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
@@ -544,12 +541,7 @@ def draw_ripple_amp(layout):
         sketch.device("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 3},
                       width - RING / 2 - 0.105, y - 0.5)
 
-    # VSS reaches the channel at the ring's left side
-    vss = sketch.tracks["VSS"]
-    sketch.square("via1", RING / 2, vss, 0.19)
-    sketch.taps["VSS"].append(RING / 2)
-
-    sketch.draw_tracks(ports, RING + 0.4)
+    close_channel(sketch, ports)
 
     ring(sketch, 0, 0, width, height)
     sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
