@@ -283,6 +283,11 @@ NOISE = [
     ("Output noise, 10 Hz to 10 MHz", "noise_10hz_10mhz_uv", "uV rms"),
 ]
 
+# the VOUT error from the leaves' mismatch: the model's estimate beside the spread of the sign-off samples
+OFFSET_LABEL = "VOUT error from mismatch, sigma"
+SPREAD_LABEL = "VOUT spread of the mismatch samples, sigma"
+OFFSET_LEAVES = ["error_amp", "refbuf", "ripple_amp", "divider", "bias_gen", "pass_device"]
+
 LOADS_HIGH = [5e-5, 5e-4, 1e-3, 2e-3, 5e-3]
 LOADS_LOW = [5e-5, 5e-4, 1e-3]
 
@@ -402,7 +407,19 @@ def thin_margins(rows):
     return sentences
 
 
-def further_rows(sources):
+def sample_spread(values, row, cload):
+    """Standard deviation (mV) of a sampled row's values at each corner, for one load capacitance."""
+    groups = {}
+    for value in values:
+        if value.row != row or f"cload={cload}" not in value.where.split() or " sample " not in value.where:
+            continue
+        groups.setdefault(value.where.split(" sample ")[0], []).append(value.value)
+    pairs = [(1e3 * statistics.stdev(found), where) for where, found in groups.items() if len(found) > 1]
+    counts = sorted({len(found) for found in groups.values()})
+    return summarize(pairs), counts
+
+
+def further_rows(sources, values=()):
     rows = []
     found = {}
     for label, folder, bench, figure, unit, conditions, wanted in FURTHER:
@@ -427,6 +444,25 @@ def further_rows(sources):
             entry[2] += f", {MISSING} at {', '.join(silent)}"
         rows.append([label, "5 mA, high range, VIN 1.2 V, 200 pF", *entry, unit,
                      "model estimate, on " + source_of(model_runs), "`model`"])
+
+    summary, silent = summarize_figure(model_runs, "offset_sigma_mv")
+    found[OFFSET_LABEL] = summary
+    entry = cells(summary, 2)
+    if summary is None:
+        entry = [MISSING + (" (no model run)" if not model_runs else "")] + ["-"] * 2
+    elif silent:
+        entry[2] += f", {MISSING} at {', '.join(silent)}"
+    rows.append([OFFSET_LABEL, "VIN 1.08 V, 5 mA, high range, 200 pF", *entry, "mV",
+                 "model estimate, on " + source_of(model_runs), "`model`"])
+
+    spread, counts = sample_spread(values, "vout_mismatch", 2e-10)
+    found[SPREAD_LABEL] = spread
+    entry = cells(spread, 2) if spread is not None else [MISSING + " (no mismatch samples)"] + ["-"] * 2
+    samples = " or ".join(str(count) for count in counts) or "no"
+    rows.append([SPREAD_LABEL, f"as above, {samples} samples", *entry, "mV",
+                 "sign-off samples, on " + source_of([run for folder in sources.signoff
+                                                      for run in read_runs(folder, "regulation")]),
+                 "`regulation`"])
     return rows, found
 
 
@@ -542,6 +578,29 @@ def weak_points(further, quiet_note, specs):
                          f"{corner_note(noise.greatest_where)}. It is a model estimate from .noise with the testbench's "
                          "own VREF and IBIAS sources in place, and it is not yet split by block.")
     return sentences
+
+
+def offset_sentences(sources, further, specs):
+    """The model's offset estimate beside the sampled spread, at the corner of the mismatch rows."""
+    model, spread = further.get(OFFSET_LABEL), further.get(SPREAD_LABEL)
+    runs = [run for folder in sources.signoff for run in matching(read_runs(folder, "model"), cload=2e-10)
+            if run.corner == "ss_cold" and run.figures.get("offset_sigma_mv")]
+    row = specs.get("vout_mismatch_3sigma", {})
+    if model is None or spread is None or not runs or "min" not in row or "max" not in row:
+        return []
+    run = runs[0]
+    sigma = run.figures["offset_sigma_mv"][-1]
+    leaves = [(run.figures[f"offset_{leaf}_mv"][-1], leaf) for leaf in OFFSET_LEAVES
+              if run.figures.get(f"offset_{leaf}_mv")]
+    leaves.sort(reverse=True)
+    shares = ", ".join(f"{leaf} {number(value, 2)} mV" for value, leaf in leaves[:4])
+    sampled = spread.greatest
+    room = 1e3 * min(0.9 - row["min"], row["max"] - 0.9)
+    return [f"VOUT accuracy rests on matching, with no trim. At ss_cold, VIN 1.08 V and 5 mA, the model estimates "
+            f"{number(sigma, 2)} mV of VOUT error (one sigma) from the mismatch of the leaves ({shares}), and the "
+            f"mismatch samples of the sign-off run spread by {number(sampled, 2)} mV. Three sigma is "
+            f"{number(3 * sigma, 3)} mV in the model and {number(3 * sampled, 3)} mV in the samples, against "
+            f"{number(room, 3)} mV from 0.9 V to the nearer limit of the mean plus and minus three sigma row."]
 
 
 # plots
@@ -671,7 +730,7 @@ def plots(sources, out):
 def write(sources, out, with_plots=True):
     values = [value for folder in sources.signoff for value in read_values(Path(folder) / "spec" / "values.csv")]
     rows = spec_rows(sources, values)
-    further, found = further_rows(sources)
+    further, found = further_rows(sources, values)
     loads, load_source = load_table(sources)
     loop_case = plots(sources, out) if with_plots else None
     quiet = found.get("PSR at 10 MHz, injection held quiet")
@@ -749,7 +808,9 @@ def write(sources, out, with_plots=True):
                  f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
 
     text += ["## Weak points", ""]
-    sentences = thin_margins(rows) + load_weak_points(sources) + weak_points(found, quiet_note, read_specs(sources.config))
+    specs = read_specs(sources.config)
+    sentences = thin_margins(rows) + load_weak_points(sources) + weak_points(found, quiet_note, specs) \
+        + offset_sentences(sources, found, specs)
     for sentence in sentences:
         text += [sentence, ""]
 

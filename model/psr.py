@@ -10,7 +10,8 @@ loaded by its real neighbours and the drawn leaves enter as extracted netlists:
 
 The product's own VOUT/VIN, from the first run of model/closed.sp, is the transistor figure.
 The output noise is an estimate from .noise of the same circuit (model/noise.sp), with the bench's
-own sources in place (VREF through 10 kOhm, IBIAS from a kit PMOS mirror).
+own sources in place (VREF through 10 kOhm, IBIAS from a kit PMOS mirror). The VOUT error from the
+leaves' mismatch is an estimate too, from their offsets referred to the output (model/offset.py).
 """
 
 import argparse
@@ -22,16 +23,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import offset
+
 ROOT = Path(__file__).resolve().parent.parent
 
 DECKS = {
     "closed": {"closed.txt": ["psr", "vbuf"], "reference.txt": ["reference"]},
     "quiet": {"quiet.txt": ["native", "vbuf"]},
     "noise": {},
+    "offset": {},
 }
 
-# the noise deck's files are read by read_noise, the others by read_transfers
-NOISE_FILES = ["noise.txt", "noise_total.txt"]
+# the noise deck's files are read by read_noise, the offset deck's by model/offset.py,
+# the others by read_transfers
+OTHER_FILES = {"noise": ["noise.txt", "noise_total.txt"], "offset": ["offset_op.txt", "offset_noise.txt"]}
 
 NOISE_SPOTS_HZ = {"1khz": 1e3, "100khz": 1e5}
 NOISE_BAND_HZ = (10, 10e6)
@@ -185,7 +190,7 @@ def parameter(name):
         raise ModelError(f"SIGNOFF_{name.upper()} = {value} is not a number") from None
 
 
-def simulate(deck, folder, header, netlist, settings):
+def simulate(deck, folder, header, netlist, settings, control=()):
     """Runs one model deck in folder and returns its transfers by file."""
     lines = [
         f"* rapsrc model, {deck} circuit",
@@ -196,11 +201,12 @@ def simulate(deck, folder, header, netlist, settings):
         # after the fixture, whose own defaults would otherwise stand
         ".param " + " ".join(f"{name}={value:g}" for name, value in settings.items()),
         f".include {ROOT / 'model' / (deck + '.sp')}",
+        *control,
         ".end",
     ]
     path = folder / f"model_{deck}.sp"
     path.write_text("\n".join(lines) + "\n")
-    for name in list(DECKS[deck]) + (NOISE_FILES if deck == "noise" else []):
+    for name in list(DECKS[deck]) + OTHER_FILES.get(deck, []):
         (folder / name).unlink(missing_ok=True)
 
     log = folder / f"model_{deck}.log"
@@ -214,6 +220,31 @@ def simulate(deck, folder, header, netlist, settings):
     if failure:
         raise ModelError(f"{deck}: ngspice reported '{failure.group(0).strip()}' (see {log.name})")
     return {name: read_transfers(folder / name, columns) for name, columns in DECKS[deck].items()}
+
+
+def offset_estimate(folder, header, netlist, settings):
+    """sigma of VOUT from every transistor and resistor of the leaves, referred to the output."""
+    try:
+        text = Path(netlist).read_text()
+        leaves = list(offset.subcircuits(text))
+        paths = offset.leaf_paths((ROOT / "netlist" / "rapsrc.spice").read_text(), "rapsrc", "xdut", leaves)
+        instrumented, devices = offset.instrument(text, leaves)
+        kit = offset.kit_folder(header)
+        mos = offset.mos_constants(kit / "sg13g2_moslv_mismatch.lib")
+        resistors = offset.resistor_constants(kit / "resistors_mod_mismatch.lib",
+                                              sorted({found["kind"] for found in devices} - {"nmos", "pmos"}))
+        operating, noise = offset.probes(devices, paths)
+        cells = folder / "offset_cells.spice"
+        cells.write_text("* the leaves with a 1 Ohm resistor in series with every gate and resistor; "
+                         "written by model/offset.py\n" + instrumented)
+        simulate("offset", folder, header, cells, settings, offset.control(operating, noise))
+        vout = offset.read_printed(folder / "offset_op.txt", ["v(vout)"])["v(vout)"]
+        shares = offset.estimate(devices, paths, offset.read_printed(folder / "offset_op.txt", operating),
+                                 offset.read_printed(folder / "offset_noise.txt", noise), mos, resistors)
+    except offset.OffsetError as error:
+        raise ModelError(f"offset: {error}") from None
+    (folder / "offset_devices.txt").write_text(offset.table(shares))
+    return offset.figures(vout, shares, leaves)
 
 
 def main(argv=None):
@@ -238,6 +269,9 @@ def main(argv=None):
     # output noise, a model estimate from .noise
     simulate("noise", folder, header, netlist, settings)
     found.update(noise_figures(*read_noise(folder / "noise.txt", folder / "noise_total.txt")))
+
+    # VOUT error from the leaves' mismatch, a model estimate
+    found.update(offset_estimate(folder, header, netlist, settings))
 
     for name, value in found.items():
         print(f"{name} = {value:.4f}")

@@ -94,3 +94,17 @@ def test_missing_runs_say_so(tmp_path):
     for row in rows:
         assert row[2].startswith(datasheet.MISSING) or row[2] == "from the model, not built yet"
         assert "0" not in row[3:5]
+
+
+def test_sample_spread_per_corner(tmp_path):
+    # 0.897, 0.900, 0.903 V: one sigma of 3 mV; the other load and the unsampled row stay out
+    lines = [f"vout_mismatch,ss_cold cload=2e-10 range_high=1 vdd=1.08 sample {k},{value},V,schematic\n"
+             for k, value in enumerate([0.897, 0.900, 0.903], start=1)]
+    lines.append("vout_mismatch,ss_cold cload=2e-11 range_high=1 vdd=1.08 sample 1,0.95,V,schematic\n")
+    lines.append("main,ss_cold cload=2e-10 range_high=1 vdd=1.08,0.85,V,schematic\n")
+    values = datasheet.read_values(write(tmp_path, HEADER + "".join(lines)))
+    summary, counts = datasheet.sample_spread(values, "vout_mismatch", 2e-10)
+    assert summary.greatest == pytest.approx(3.0, rel=1e-9)
+    assert summary.greatest_where.startswith("ss_cold") and summary.typical is None
+    assert counts == [3]
+    assert datasheet.sample_spread(values, "vout_mismatch", 5e-10) == (None, [])

@@ -44,6 +44,10 @@ Each path is printed beside the transistor figure that it should match, so a mis
 | ratio_pct, ratio_deg | -H_inj H_ref / H_native: 100% and 0 degrees would cancel exactly |
 | noise_1khz_nv, noise_100khz_nv | output noise density in nV/sqrt(Hz), a model estimate from .noise |
 | noise_10hz_10mhz_uv | output noise in uV rms from 10 Hz to 10 MHz, a model estimate from .noise |
+| offset_vout_v | VOUT at VIN 1.08 V and 5 mA with no mismatch, the systematic part of the error |
+| offset_sigma_mv | one sigma of the VOUT error from the mismatch of all six leaves, a model estimate |
+| offset_bias_gen_mv ... offset_divider_mv | the same, from each leaf alone |
+| offset_low_v, offset_high_v | offset_vout_v minus and plus three sigma, to set beside the vout_mismatch_3sigma row |
 
 ## Results
 
@@ -73,9 +77,54 @@ The noise deck (`model/noise.sp`) runs .noise on the product circuit with the be
 
 Flicker noise dominates at low frequency, since the density falls as 1/sqrt(f) from 10 Hz to 1 kHz. The model does not yet split the noise by leaf.
 
-## Not yet in the model
+## VOUT error from mismatch
 
-The VOUT error from the offsets of the leaves referred to the output is not built. The mismatch rows (vout_mismatch_3sigma and psr_mismatch) judge the transistors directly in the meantime.
+`model/offset.py` refers the offset of every transistor and resistor of the six leaves to VOUT. Each device varies on its own with the kit's mismatch constants, which it reads from the kit's own files (sg13g2_moslv_mismatch.lib for the transistors, the r3_cmc models in resistors_mod_mismatch.lib for the resistors):
+
+    sigma_VOUT^2 = sum over transistors  (H_k sigma_VT,k)^2 + (Z_k Id,k sigma_beta,k)^2
+                 + sum over resistors    (H_j V_j sigma_R,j / R_j)^2
+
+    sigma_VT     = delvto_mm / sqrt(m W L)
+    sigma_beta^2 = factuo_mm^2 / (m W L) + (dw_mm / W)^2 + (dl_mm / L)^2
+    sigma_R / R  = sqrt((smm_rsh / 100)^2 / (m L W) + smm_w^2 / (m L W^2) + smm_l^2 / (m W L^2))
+
+H_k is the DC transfer to VOUT of a voltage in series with transistor k's gate. Z_k is the transfer of a current from its drain to its source, which is the current that a current-factor error makes. H_j is the transfer of a voltage in series with resistor j, and V_j is the voltage across it. All of them come from one .noise run of the whole regulator at 1 uHz. The bench puts a 1 Ohm resistor in series with every gate and every resistor, and 1e12 Ohm across every transistor. A further 1 Ohm resistor sits at the reference node of the noise output, so its noise reaches the output with a gain of exactly one. The ratio of each device's share to that resistor's share is its transfer, at whatever temperature the corner sets. The run's operating point gives Id and V_j. The deck is `model/offset.sp` (VIN 1.08 V and 5 mA, as in the mismatch rows), and `model/offset.py` writes its control block, which names every device. Each run folder keeps `offset_devices.txt`, which lists every device's share, largest first.
+
+What the estimate leaves out: the threshold shift that a length error makes in short devices, and the fact that the contact resistance of a resistor does not vary. It also treats mismatch as small and linear, so the samples' mean may move while the estimate's stays put.
+
+**Check of the transfers.** The transfers were checked against finite differences once, by hand and outside CI, on the extracted core at ss_cold and VIN 1.08 V. Four devices were moved by plus and minus 1 mV through a DC source in place of their 1 Ohm resistor, and the central differences of VOUT were set beside the noise ratios:
+
+| Device | Noise ratio | Central difference |
+|---|---|---|
+| refbuf mirror transistor (4 by 4 um NMOS) | 1.2070 | 1.2070 |
+| error_amp booster load (2 by 2 um PMOS) | 0.8129 | 0.8130 |
+| ripple_amp DC-return diode (1.5 by 12 um NMOS) | 0.9274 | 0.9274 |
+| divider's bottom resistor | 1.9989 | 1.9990 |
+
+Without the calibrating resistor, with 4kT taken at 300 K, every ratio came out 4% high. That is the square root of 300 K over the corner's 273 K, and the reason why the calibrating resistor is there.
+
+**Results.** From `signoff sim signoff/rapsrc.toml model --corner tt,ss_hot,ff_hot,ss_cold,ff_cold --at cload=2e-10`, on the extracted core, VIN 1.08 V, 5 mA:
+
+| Corner | VOUT, no mismatch | sigma | error_amp | refbuf | ripple_amp | divider | bias_gen | pass_device |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8990 V | 5.06 mV | 3.20 | 3.30 | 1.77 | 1.17 | 0.13 | 0.00 |
+| ss_hot | 0.8989 V | 4.92 mV | 3.08 | 3.18 | 1.80 | 1.17 | 0.15 | 0.00 |
+| ff_hot | 0.8968 V | 4.81 mV | 2.99 | 3.13 | 1.73 | 1.17 | 0.22 | 0.00 |
+| ss_cold | 0.8993 V | 5.36 mV | 3.62 | 3.33 | 1.78 | 1.17 | 0.12 | 0.00 |
+| ff_cold | 0.8989 V | 5.05 mV | 3.15 | 3.34 | 1.75 | 1.17 | 0.13 | 0.00 |
+
+(The columns of the leaves are in mV.)
+
+**Beside the samples.** At ss_cold, `signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 100 --at vdd=1.08 --at cload=2e-10` spread VOUT by 4.93 mV (one sigma of 100 samples, on the extracted core). Their mean was 0.8983 V. The model's 5.36 mV is 9% higher. Sigma from 100 samples is itself uncertain by about 7% (one sigma), so the two agree within their uncertainty. The samples' mean sits 1.0 mV below the model's VOUT with no mismatch, which is two standard errors of the mean. That shift was not looked into further.
+
+**What the estimate shows.** The shares name the devices that set the spread (ss_cold):
+
+- refbuf's NMOS mirror (four 4 by 4 um fingers, 1.17 to 1.18 mV each): its offset appears at VBUF, and the divider multiplies it by three.
+- error_amp's two gain-boost amplifiers. Their 0.55 by 8 um NMOS inputs (1.03 mV each) and their 2 by 2 um PMOS loads (0.91 mV each) reach VOUT at 0.46 to 0.81 V/V. Together they make about 1.9 mV of error_amp's 3.6 mV. This is the error-amplifier share of the spread that earlier sampled runs showed but did not trace to a device.
+- the divider's bottom resistor, 0.96 mV.
+- ripple_amp's replica cascode and DC-return diode, 0.94 and 0.89 mV.
+
+Larger booster devices would be the cheapest cut in the spread. They are not changed in this issue.
 
 ## Planted fault
 
