@@ -160,7 +160,8 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
      - vout_mismatch_3sigma (regulation at ss_cold, 1.08 V, 5 mA, 30 samples): 0.8833 to 0.9135 V,
        a sigma of 5.0 mV about a mean of 0.8984 V. The nominal run (no mismatch) reads 0.8993 V, so
        the systematic error is 0.7 mV. buffer_pm 53.3 degrees at ff_cold. psr_mismatch at ss_hot
-       and ff_hot, 30 samples each: worst -35.9 dB (ss_hot).
+       and ff_hot, 30 samples each: worst -35.9 dB (ss_hot). The model bench's offset estimate
+       at ss_cold: sigma 5.36 mV, against 4.93 mV from 100 samples (``doc/model.md``).
    * - 13
      - medium
      - The depth budget did not add up: gain within 30% and phase within 17 degrees gives 7 to 8 dB,

@@ -115,7 +115,7 @@ Without the calibrating resistor, with 4kT taken at 300 K, every ratio came out 
 
 (The columns of the leaves are in mV.)
 
-**Beside the samples.** At ss_cold, `signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 100 --at vdd=1.08 --at cload=2e-10` spread VOUT by 4.93 mV (one sigma of 100 samples, on the extracted core). Their mean was 0.8983 V. The model's 5.36 mV is 9% higher. Sigma from 100 samples is itself uncertain by about 7% (one sigma), so the two agree within their uncertainty. The samples' mean sits 1.0 mV below the model's VOUT with no mismatch, which is two standard errors of the mean. That shift was not looked into further.
+**Beside the samples.** At ss_cold, `signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 100 --at vdd=1.08 --at cload=2e-10` spread VOUT by 4.93 mV (one sigma of 100 samples, on the extracted core). Their mean was 0.8983 V. The model's 5.36 mV is 9% higher. With `--schematic` the model gives 5.36 mV too, so the drawn fingers, each with its own draw of the width error, add nothing to the spread. Sigma from 100 samples is itself uncertain by about 7% (one sigma), so the two agree within their uncertainty. The samples' mean sits 1.0 mV below the model's VOUT with no mismatch, which is two standard errors of the mean. That shift was not looked into further.
 
 **What the estimate shows.** The shares name the devices that set the spread (ss_cold):
 

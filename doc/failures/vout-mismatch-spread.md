@@ -15,3 +15,12 @@ Attempts 2 and 3 are in the netlists, and the row is met. The wider pair bought 
 After attempt 3 the sigma at VBUF is 1.17 mV, which makes 3.5 mV of the 5.3 mV at VOUT. Neither the error amplifier's pair nor the divider moved the rest, so the remaining 4 mV does not come from the devices that the Pelgrom budget names on that side, and we have not yet found where it comes from. A sensitivity run of every device's VT against VOUT would tell, and it comes with the offset estimate of the model. With the whole core drawn, the CI run of 2026-12-24 reads 0.8833 to 0.9135 V (vout_mismatch_3sigma), a sigma of 5.0 mV about a mean of 0.8984 V, so the row holds with 1.3 mV to spare at the bottom and the sigma sits at the 5 mV that the review asked for, within the sampling error of 30 samples.
 
 Thirty samples estimate sigma to about 13%, so we also ran 100 samples at ss_cold (`signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 100`): mean plus and minus three sigma spans 0.8873 to 0.9137 V on the schematic (`--schematic`, sigma 4.4 mV) and 0.8835 to 0.9131 V on the extracted core (sigma 4.9 mV), both inside the row. A second draw of 30 samples (`--seed 2`) on the extracted core gives 0.8818 to 0.9130 V, 0.2 mV below the row's floor, so with 30 samples the row holds by about one sampling error and no more. The extracted core spreads a little more than the schematic. A likely cause, not yet shown by a run, is that every drawn finger is its own instance with its own draw of the kit's absolute width mismatch, which does not average like the area term. The next step is a sensitivity run of every device's VT and width against VOUT, which comes with the model's offset estimate.
+
+**What the model's offset estimate found.** The model bench now refers every device's offset to VOUT (Rejection model, section VOUT error from mismatch). At ss_cold, VIN 1.08 V and 5 mA, `signoff sim signoff/rapsrc.toml model --corner ss_cold --at cload=2e-10` estimates a sigma of 5.36 mV on the extracted core, against 4.93 mV from 100 samples. With `--schematic` the estimate is 5.36 mV as well, so extraction and the per-finger width draws add nothing that the model can see. The gap between 4.4 and 4.9 mV in the two runs of 100 samples is within their sampling error, and the likely cause named above is not borne out. The remaining 4 mV comes from devices that the Pelgrom budget left out:
+
+- error_amp's two gain-boost amplifiers: 0.55 by 8 um NMOS inputs and 2 by 2 um PMOS loads, which reach VOUT at 0.4 to 0.8 V/V, together about 1.9 mV.
+- ripple_amp's replica cascode and DC-return diode, 0.94 and 0.89 mV.
+- the divider's bottom resistor, 0.96 mV.
+
+The booster devices are the cheapest place to cut the spread further. They are not changed yet.
+
