@@ -66,7 +66,7 @@ crossings:
 	$(PYTHON) -m measure.crossings build/crossings.txt | tee build/crossings.md
 
 # datasheet benches at the five corners, then doc/datasheet.md and its plots from them and build/signoff/
-# (make signoff first for the rows, the drawn areas and the crossings)
+# (make signoff first for the rows, the drawn areas and the crossings); RUN="the CI run of ..." names that run in it
 SHEET := build/datasheet
 SHEET_SIM := signoff sim $(CONFIG) --samples 0 -j 3
 FIVE := --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -79,4 +79,4 @@ datasheet: layout
 	$(SHEET_SIM) $(FIVE) startup_time --at ramp=1e-6,1e-5 --out $(SHEET)/startup
 	$(SHEET_SIM) $(FIVE) quiescent --at range_high=0,1 --out $(SHEET)/quiescent
 	$(SHEET_SIM) loop --corner ff_cold --at cload=2e-10 --at range_high=1 --out $(SHEET)/loop
-	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/datasheet.py --run "$(RUN)"

@@ -11,7 +11,7 @@ rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V fro
  RANGE_HIGH ─────────────────► error_amp legs, pass segments
 ```
 
-Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the model of the rejection paths (`model/psr.py`, the bench `model`) in `doc/model.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
+Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the model of the rejection paths and of the VOUT error from mismatch (`model/psr.py`, `model/offset.py`, the bench `model`) in `doc/model.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
 
 The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow and no logic fault.
 
@@ -41,7 +41,7 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (2026-12-24), which took 953 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
+All figures come from one run of `.ci/run` on a clean clone of commit 249f637 (2026-12-24), which took 1266 s on 8 cores, with `make datasheet` running beside it for its first 9 minutes. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Judged on | Status |
 |---|---|---|---|---|---|
@@ -66,6 +66,8 @@ All figures come from one run of `.ci/run` on a clean clone (2026-12-24), which 
 | Vout stays below 0.99 V when VREF arrives 20 us after VIN | at most 0.99 V | 0.89989 V | ff_cold cload=2e-10 range_high=1 vref_delay=2e-05 | extracted core | met |
 | Mean plus and minus three sigma of Vout within 0.9 V +-2% over the mismatch samples, Vin 1.08 V, slow and cold, 5 mA | at least 0.882, at most 0.918 V | 0.88334 V | ss_cold cload=2e-11 range_high=1 vdd=1.08, 3sigma of 30 samples | extracted core | met |
 | PSR at 1 MHz in every mismatch sample at the two worst PSR corners, 5 mA, Vin 1.2 V, 200 pF | at most -30 dB | -35.889 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 sample 18 | extracted core | met |
+
+The model bench also estimates the VOUT error from the mismatch of the leaves, referred to the output: one sigma is 5.36 mV at ss_cold, VIN 1.08 V and 5 mA (4.81 to 5.36 mV over the five corners), against 5.03 mV over the 30 samples of vout_mismatch in the same run. error_amp and refbuf carry most of it (3.62 and 3.33 mV at ss_cold).
 
 The crossing rows of `signoff/crossings.toml` (sb_hot, fw_cold, fw_hot, ss_cold_hv and ff_hot_lv, on the extracted core) are all met:
 
@@ -100,6 +102,6 @@ The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 w
 | `make sim BENCH=psr CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossings` | each block's shortest bench at the eight crossings, outside CI, with the table of `doc/crossings.md` |
 | `make gmid CORNER=ss` | the gm/ID tables, written to `build/gmid/` |
-| `make datasheet` | the datasheet benches at the five corners into `build/datasheet/`, then `doc/datasheet.py`, which writes `doc/datasheet.md` and its plots from them and from the runs of `make signoff` |
+| `make datasheet` | the datasheet benches at the five corners into `build/datasheet/`, then `doc/datasheet.py`, which writes `doc/datasheet.md` and its plots from them and from the runs of `make signoff` (`RUN="..."` names that run in the datasheet) |
 
 `.ci/run` installs the Debian and Python packages it uses where they are missing and calls `make test`.
