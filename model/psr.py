@@ -235,8 +235,8 @@ def offset_estimate(folder, header, netlist, settings):
                                               sorted({found["kind"] for found in devices} - {"nmos", "pmos"}))
         operating, noise = offset.probes(devices, paths)
         cells = folder / "offset_cells.spice"
-        cells.write_text("* the leaves with a 1 Ohm resistor in series with every gate and resistor; "
-                         "written by model/offset.py\n" + instrumented)
+        cells.write_text("* the leaves with the probes of the offset estimate (1 Ohm in series with every gate "
+                         "and resistor, R_DS across every transistor); written by model/offset.py\n" + instrumented)
         simulate("offset", folder, header, cells, settings, offset.control(operating, noise))
         vout = offset.read_printed(folder / "offset_op.txt", ["v(vout)"])["v(vout)"]
         shares = offset.estimate(devices, paths, offset.read_printed(folder / "offset_op.txt", operating),
