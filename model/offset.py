@@ -27,8 +27,6 @@ import math
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-
 NOISE_HZ = 1e-6
 # across each transistor for Z: as large as the simulator's own rshunt, so the operating point stays
 R_DS = 1e12
@@ -260,18 +258,23 @@ def resistor_sigma(found, constants):
                      + constants["smm_l"] ** 2 / (copies * width * length ** 2))
 
 
+def probe_names(found, path):
+    """ngspice's names of one device's values: its current or the voltage across it at the operating
+    point, and the noise shares of the resistors that instrument() put beside it."""
+    name = found["name"]
+    if found["kind"] in ("nmos", "pmos"):
+        return {"operating": f"@n.{path}.{name}.nsg13_lv_{found['kind']}[ids]",
+                "gate": f"onoise_r.{path}.rvt_{name}", "drain": f"onoise_r.{path}.rbt_{name}"}
+    return {"operating": f"v({path}.vr_{name})", "series": f"onoise_r.{path}.rrs_{name}"}
+
+
 def probes(devices, paths):
     """ngspice names of the operating point values and of the noise shares that the estimate reads."""
     operating, noise = [], ["onoise_rcal"]
     for found in devices:
-        path = paths[found["cell"]]
-        if found["kind"] in ("nmos", "pmos"):
-            inner = f"@n.{path}.{found['name']}.nsg13_lv_{found['kind']}"
-            operating.append(f"{inner}[ids]")
-            noise += [f"onoise_r.{path}.rvt_{found['name']}", f"onoise_r.{path}.rbt_{found['name']}"]
-        else:
-            operating.append(f"v({path}.vr_{found['name']})")
-            noise.append(f"onoise_r.{path}.rrs_{found['name']}")
+        names = probe_names(found, paths[found["cell"]])
+        operating.append(names.pop("operating"))
+        noise += names.values()
     return operating, noise
 
 
@@ -314,18 +317,18 @@ def estimate(devices, paths, operating, noise, mos, resistors):
         raise OffsetError("the calibrating resistor makes no noise")
     shares = []
     for found in devices:
-        path = paths[found["cell"]]
+        names = probe_names(found, paths[found["cell"]])
+        # the current through the transistor or the voltage across the resistor
+        value = abs(operating[names["operating"]])
         if found["kind"] in ("nmos", "pmos"):
-            inner = f"@n.{path}.{found['name']}.nsg13_lv_{found['kind']}"
-            transfer = noise[f"onoise_r.{path}.rvt_{found['name']}"] / calibration
+            transfer = noise[names["gate"]] / calibration
             # the noise current of R_DS is sqrt(4kT / R_DS), the calibrator's voltage sqrt(4kT * 1 Ohm)
-            through = noise[f"onoise_r.{path}.rbt_{found['name']}"] / calibration * math.sqrt(R_DS)
+            through = noise[names["drain"]] / calibration * math.sqrt(R_DS)
             vt, beta = mos_sigmas(found, mos[found["kind"]])
-            parts = {"vt": transfer * vt, "beta": through * abs(operating[f"{inner}[ids]"]) * beta}
+            parts = {"vt": transfer * vt, "beta": through * value * beta}
         else:
-            transfer = noise[f"onoise_r.{path}.rrs_{found['name']}"] / calibration
-            across = abs(operating[f"v({path}.vr_{found['name']})"])
-            parts = {"vt": 0.0, "beta": transfer * across * resistor_sigma(found, resistors[found["kind"]])}
+            transfer = noise[names["series"]] / calibration
+            parts = {"vt": 0.0, "beta": transfer * value * resistor_sigma(found, resistors[found["kind"]])}
         shares.append(dict(found, transfer=transfer, sigma_out=math.hypot(parts["vt"], parts["beta"]),
                            **{f"sigma_{part}": value for part, value in parts.items()}))
     return shares

@@ -238,13 +238,13 @@ def offset_estimate(folder, header, netlist, settings):
         cells.write_text("* the leaves with the probes of the offset estimate (1 Ohm in series with every gate "
                          "and resistor, R_DS across every transistor); written by model/offset.py\n" + instrumented)
         simulate("offset", folder, header, cells, settings, offset.control(operating, noise))
-        vout = offset.read_printed(folder / "offset_op.txt", ["v(vout)"])["v(vout)"]
-        shares = offset.estimate(devices, paths, offset.read_printed(folder / "offset_op.txt", operating),
-                                 offset.read_printed(folder / "offset_noise.txt", noise), mos, resistors)
+        printed = offset.read_printed(folder / "offset_op.txt", ["v(vout)"] + operating)
+        shares = offset.estimate(devices, paths, printed, offset.read_printed(folder / "offset_noise.txt", noise),
+                                 mos, resistors)
     except offset.OffsetError as error:
         raise ModelError(f"offset: {error}") from None
     (folder / "offset_devices.txt").write_text(offset.table(shares))
-    return offset.figures(vout, shares, leaves)
+    return offset.figures(printed["v(vout)"], shares, leaves)
 
 
 def main(argv=None):
