@@ -1,12 +1,21 @@
 #!/usr/bin/env python3
 """rapsrc core cells from the kit's PCells, one GDS per cell in build/layout/ (run with $PYTHON_EXE)."""
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary
+# folder and deletes it again, so two layout builds at once (signoff builds each fault's copy in
+# parallel) delete each other's files. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rapsrc-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
