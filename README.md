@@ -41,7 +41,7 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 249f637 (2026-12-24), which took 1266 s on 8 cores, with `make datasheet` running beside it for its first 9 minutes. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
+All figures come from one run of `.ci/run` on a clean clone of commit aac1c34 (2026-12-24), which took 1233 s on 8 cores. An earlier run, of 249f637, gave the same figures. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the last six are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Judged on | Status |
 |---|---|---|---|---|---|
