@@ -16,7 +16,7 @@ main: layout
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 	signoff sim $(CONFIG) psr --corner $(CORNER)
 
-test: unit rules signoff times pending
+test: unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +37,7 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 
-# each bench's time at the typical corner
+# each bench's time at the typical corner, outside CI
 times: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \

@@ -104,9 +104,9 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
      - low
      - CI had no time budget.
      - Only startup and bias_start power up, other transients start from the operating point and
-       last at most 10 us, and CI prints each bench's time.
-     - The sign-off run took about 70 s on 8 cores. The timed run at ss_cold on the extracted
-       netlist waits for the layout and is pending.
+       last at most 10 us, and each bench's time at tt is printed by ``make times``, outside CI.
+     - ``make times`` at tt on the extracted core. CI runs the three sign-off configurations,
+       with their faults, the layout and the unit tests.
    * - 4a
      - high
      - With beta gm1 of 80 uS and a crossover near 5 MHz, the loop through Cc broken at GATE keeps
