@@ -7,6 +7,7 @@ import shutil
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
@@ -17,6 +18,7 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 tempfile.tempdir = tempfile.mkdtemp(prefix="rapsrc-pycells-")
 atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
+import gdstk  # noqa: E402
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
@@ -30,7 +32,10 @@ LAYERS = {
     "via2": (29, 0), "m3": (30, 0), "m5": (67, 0), "m5_pin": (67, 2), "tm1": (126, 0), "tm1_pin": (126, 2),
 }
 
+PIN_LAYERS = ("poly_pin", "m1_pin", "m2_pin", "m5_pin", "tm1_pin")
+
 # wiring
+DBU = 0.001
 GRID = 0.005
 TRACK_PITCH = 0.42
 WIRE = 0.2
@@ -63,20 +68,60 @@ def um(text):
     return float(text.rstrip("u"))
 
 
+VARIANTS = {}
+
+
+def kit_cell(pcell, params):
+    """The kit's PCell as a gdstk cell, made by KLayout once for each set of parameters."""
+    key = (pcell, tuple(sorted(params.items())))
+    if key not in VARIANTS:
+        layout = db.Layout()
+        layout.dbu = DBU
+        layout.create_cell(pcell, "SG13_dev", params)
+        path = Path(tempfile.gettempdir()) / f"{pcell}-{len(VARIANTS)}.gds"
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(path), options)
+        VARIANTS[key] = gdstk.read_gds(str(path)).top_level()[0]
+    return VARIANTS[key]
+
+
+class Box(NamedTuple):
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    @property
+    def middle(self):
+        return (self.left + self.right) / 2
+
+
+def bounds(cell, layer=None, rotation=0, origin=(0, 0)):
+    """Bounding box of a cell or of one of its layers, turned by rotation degrees, then moved to origin."""
+    if layer:
+        points = [point for polygon in cell.get_polygons(layer=LAYERS[layer][0], datatype=LAYERS[layer][1])
+                  for point in polygon.points]
+    else:
+        points = cell.bounding_box()
+    cos, sin = math.cos(math.radians(rotation)), math.sin(math.radians(rotation))
+    xs = [x * cos - y * sin + origin[0] for x, y in points]
+    ys = [x * sin + y * cos + origin[1] for x, y in points]
+    return Box(min(xs), min(ys), max(xs), max(ys))
+
+
 class Sketch:
     """A cell under construction, with the net of each channel track."""
 
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
         self.tracks = {}
         self.taps = {}
         self.labels = []
 
     def box(self, layer, x1, y1, x2, y2):
         x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+        self.cell.add(gdstk.rectangle((x1, y1), (x2, y2), *LAYERS[layer]))
 
     def square(self, layer, x, y, size):
         x, y = snap(x), snap(y)
@@ -87,26 +132,23 @@ class Sketch:
 
         Returns a function that gives the placed bbox of a layer.
         """
-        variant = self.layout.create_cell(pcell, "SG13_dev", params)
-        turned = db.DCplxTrans(1, rotation, False, 0, 0)
-        anchor_box = variant.dbbox(self.layout.layer(*LAYERS[anchor])) if anchor else variant.dbbox()
-        corner = anchor_box.transformed(turned).p1
-        trans = db.DCplxTrans(1, rotation, False, x - corner.x, y - corner.y)
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
-        return lambda name: variant.dbbox(self.layout.layer(*LAYERS[name])).transformed(trans)
+        variant = kit_cell(pcell, params)
+        corner = bounds(variant, anchor, rotation)
+        origin = (x - corner.left, y - corner.bottom)
+        self.cell.add(gdstk.Reference(variant, origin, rotation=math.radians(rotation)))
+        return lambda name: bounds(variant, name, rotation, origin)
 
     def label(self, metal, net, x1, y1, x2, y2):
         self.labels.append((metal, net, x1, y1, x2, y2))
 
     def finish(self):
         """Flattens the devices into the cell, and keeps only the ports on the pin layers."""
-        self.cell.flatten(True)
-        for layer in ("poly_pin", "m1_pin", "m2_pin", "m5_pin", "tm1_pin"):
-            self.cell.clear(self.layout.layer(*LAYERS[layer]))
+        self.cell.flatten()
+        self.cell.filter([LAYERS[layer] for layer in PIN_LAYERS])
         for metal, net, x1, y1, x2, y2 in self.labels:
             self.box(f"{metal}_pin", x1, y1, x2, y2)
-            text = db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
-            self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}_text"])).insert(text)
+            layer, texttype = LAYERS[f"{metal}_text"]
+            self.cell.add(gdstk.Label(net, ((x1 + x2) / 2, (y1 + y2) / 2), layer=layer, texttype=texttype))
         return self.cell
 
     # vias
@@ -158,7 +200,7 @@ class Sketch:
         layer_box = self.device(pcell, {"w": params["w"], "l": params["l"], "ng": "1"}, x, y, anchor="activ")
         active = layer_box("activ")
         poly = layer_box("poly")
-        gate_x = poly.center().x
+        gate_x = poly.middle
         if gate_up:
             self.box("poly", poly.left, active.top, poly.right, active.top + 0.40)
             self.square("cont", gate_x, active.top + 0.22, 0.16)
@@ -211,7 +253,7 @@ def long_nmos_row(sketch, row, x, top):
         layer_box = sketch.device("nmos", {"w": params["w"], "l": params["l"], "ng": "1"}, x, top - height,
                                   rotation=90, anchor="activ")
         active = layer_box("activ")
-        middle = active.center().x
+        middle = active.middle
         sketch.box("m1", middle - 0.08, RING, middle + 0.08, active.bottom + 0.2)
         sketch.rise(middle, active.top - 0.2, drain)
 
@@ -270,10 +312,9 @@ def well(sketch, left, right, bottom, rail):
 def ring(sketch, x1, y1, x2, y2):
     """Substrate tie ring on VSS: Activ under pSD, contacts every 0.5 um, Metal1 on top."""
     for inset, layer in ((0, "m1"), (0, "psd"), (0.1, "activ")):
-        outer = db.DBox(x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-        inner = db.DBox(x1 + RING - inset, y1 + RING - inset, x2 - RING + inset, y2 - RING + inset)
-        region = db.Region(outer.to_itype(sketch.layout.dbu)) - db.Region(inner.to_itype(sketch.layout.dbu))
-        sketch.cell.shapes(sketch.layout.layer(*LAYERS[layer])).insert(region)
+        outer = gdstk.rectangle((x1 + inset, y1 + inset), (x2 - inset, y2 - inset))
+        inner = gdstk.rectangle((x1 + RING - inset, y1 + RING - inset), (x2 - RING + inset, y2 - RING + inset))
+        sketch.cell.add(*gdstk.boolean(outer, inner, "not", DBU, *LAYERS[layer]))
     middle = RING / 2
     count = int((x2 - x1 - 2 * middle) / 0.5)
     for step in range(count + 1):
@@ -315,9 +356,9 @@ def close_channel(sketch, ports):
     sketch.draw_tracks(ports, RING + 0.4)
 
 
-def draw_bias_gen(layout):
+def draw_bias_gen():
     devices = read_netlist("bias_gen")
-    sketch = Sketch(layout, "bias_gen")
+    sketch = Sketch("bias_gen")
 
     nmos_devices = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XCDC", "XNPC", "XNNC", "XNBC",
                 "XNOKC", "XNST", "XNINV", "XNOFF"]
@@ -393,9 +434,9 @@ def draw_bias_gen(layout):
     return sketch.finish()
 
 
-def draw_refbuf(layout):
+def draw_refbuf():
     devices = read_netlist("refbuf")
-    sketch = Sketch(layout, "refbuf")
+    sketch = Sketch("refbuf")
 
     track_nets = ["VSS", "VNS", "N1", "N2", "INJ", "VNC", "VBUF", "VPC", "P2", "P1", "FB", "VREF", "TAIL",
                   "PBIAS"]
@@ -480,9 +521,9 @@ def draw_refbuf(layout):
     return sketch.finish()
 
 
-def draw_ripple_amp(layout):
+def draw_ripple_amp():
     devices = read_netlist("ripple_amp")
-    sketch = Sketch(layout, "ripple_amp")
+    sketch = Sketch("ripple_amp")
 
     # INJ between the return devices and VSS, away from VIN, which would couple straight into the injection
     track_nets = ["INJ", "VSS", "REP", "REP_CASC", "RIP_CASC", "RIP3", "REP3", "RIP2", "REP2", "RIP1", "REP1",
@@ -645,14 +686,13 @@ def dummy(finger, net):
 def plate_via(sketch, bottom, top, x, y, columns=1, rows=1):
     """Via stack centred on (x, y)."""
     params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
-    variant = sketch.layout.create_cell("via_stack", "SG13_dev", params)
-    box = variant.dbbox()
-    sketch.device("via_stack", params, x - box.width() / 2, y - box.height() / 2)
+    box = bounds(kit_cell("via_stack", params))
+    sketch.device("via_stack", params, x - (box.right - box.left) / 2, y - (box.top - box.bottom) / 2)
 
 
-def draw_error_amp(layout):
+def draw_error_amp():
     devices = read_netlist("error_amp")
-    sketch = Sketch(layout, "error_amp")
+    sketch = Sketch("error_amp")
 
     # GATE and the folding nodes sit next to the NMOS row and the load nets next to the PMOS row, which keeps
     # the stubs that run side by side with theirs short.
@@ -828,14 +868,12 @@ CELLS = {"bias_gen": draw_bias_gen, "ripple_amp": draw_ripple_amp, "refbuf": dra
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     for name, draw in CELLS.items():
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
-            layout.delete_cell(other.cell_index())
-        layout.write(str(OUT / f"{name}.gds"))
-        box = cell.dbbox()
-        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+        cell = draw()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(OUT / f"{name}.gds")
+        box = bounds(cell)
+        print(f"{name}: {box.right - box.left:.2f} x {box.top - box.bottom:.2f} um")
 
 
 if __name__ == "__main__":
