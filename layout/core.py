@@ -145,10 +145,12 @@ class Sketch:
         """Flattens the devices into the cell, and keeps only the ports on the pin layers."""
         self.cell.flatten()
         self.cell.filter([LAYERS[layer] for layer in PIN_LAYERS])
+        # gdstk writes a presentation for every text, so we ask for lower left, which is how viewers
+        # drew these labels when KLayout wrote them with none.
         for metal, net, x1, y1, x2, y2 in self.labels:
             self.box(f"{metal}_pin", x1, y1, x2, y2)
             layer, texttype = LAYERS[f"{metal}_text"]
-            self.cell.add(gdstk.Label(net, ((x1 + x2) / 2, (y1 + y2) / 2), layer=layer, texttype=texttype))
+            self.cell.add(gdstk.Label(net, ((x1 + x2) / 2, (y1 + y2) / 2), "sw", layer=layer, texttype=texttype))
         return self.cell
 
     # vias
