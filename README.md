@@ -90,7 +90,7 @@ The drawn core's own rows in `signoff/core.toml` (tt, ss_hot and ff_cold) are al
 
 ## Tools and commands
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for the datasheet's plots, which only `make datasheet` draws), a Python with KLayout's module (`$PYTHON_EXE`) for the layout, KLayout, Magic and netgen for DRC, extraction and LVS, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` is signed off. `signoff run signoff/rapsrc.toml` judges the whole regulator against the specification, `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and one row on each block), and `signoff run signoff/crossings.toml` keeps the crossings that came closest as rows of our own. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
+The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for the datasheet's plots, which only `make datasheet` draws), a Python (`$PYTHON_EXE`) for the layout with gdstk 1.0.3 from PyPI, which draws the cells, and KLayout's module, which makes the kit's PCells, KLayout, Magic and netgen for DRC, extraction and LVS, and `signoff`, the project's tested sign-off tool. Only a last line of `SIGNOFF PASS` is signed off. `signoff run signoff/rapsrc.toml` judges the whole regulator against the specification, `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and one row on each block), and `signoff run signoff/crossings.toml` keeps the crossings that came closest as rows of our own. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|

@@ -1,6 +1,6 @@
 # Core layout
 
-The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which has KLayout's Python module and runs the kit's SG13_dev PCells (nmos, pmos, rppd). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and rows for start-up, the buffer's phase margin, PSR at 1 MHz and the boosters' phase margin on the extracted netlists), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
+The four core blocks (bias_gen, ripple_amp, refbuf and error_amp) are drawn by `layout/core.py`, one function per block, each into its own cell and its own GDS under `build/layout/`. The pass device and the divider stay schematic. `make layout` runs the script under `$PYTHON_EXE`, which draws with gdstk and has KLayout's Python module only to run the kit's SG13_dev PCells (nmos, pmos, rppd, rhigh, cmim and via_stack). The GDS is never committed. `signoff/core.toml` judges the drawn cells (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, and rows for start-up, the buffer's phase margin, PSR at 1 MHz and the boosters' phase margin on the extracted netlists), and `signoff/rapsrc.toml` simulates each drawn block from the same layout through its `[[cell]]` entry.
 
 ![The drawn core: error_amp across the top, then bias_gen, ripple_amp and refbuf](core.png)
 
@@ -16,6 +16,23 @@ Every block uses the same plan, so the script stays short and the next blocks ca
 - The netlist gives the nets and sizes, and the script only places and wires. A changed size in `netlist/` moves the layout with it.
 
 Ports are labelled on the metal that carries them (pin and text layers 8/2 and 8/25 on Metal1, 10/2 and 10/25 on Metal2).
+
+## Drawing with gdstk
+
+Every box, via, track, ring, pin and label is a gdstk object. The devices come from the kit's PCells through one function, `kit_cell`, which is the only user of KLayout's Python module. It has KLayout make each variant once, writes it to a GDS in the build's own temporary folder without KLayout's context cell, and reads it back as a gdstk cell. The blocks place the variants as references and take the anchor and gate-head boxes from the variant's shapes on one layer, turned and moved as placed. At the end the devices are flattened into the cell of the block, the pin shapes of the devices are removed, and our pin boxes and labels are added. Each GDS holds exactly one cell, named after the block, with a database unit of 1 nm, as before.
+
+The port was compared once with the klayout.db script of commit d754753. Both scripts were built into separate folders from the same netlists, the new one at commit df51893. For each cell the flattened shapes of the two builds were XORed in KLayout on every layer present in either, and the texts were compared by string, layer, datatype and position. The texts include the device names that the PCells write (layers 51, 52 and 63) besides our pin labels.
+
+| Cell | Layers | XOR polygons | Pin labels | All texts | Texts equal |
+|---|---|---|---|---|---|
+| bias_gen | 21 | 0 on every layer | 11 | 149 | yes |
+| ripple_amp | 25 | 0 on every layer | 6 | 76 | yes |
+| refbuf | 29 | 0 on every layer | 7 | 123 | yes |
+| error_amp | 30 | 0 on every layer | 16 | 536 | yes |
+
+Two differences remain that neither comparison sees. gdstk writes a presentation with every text, while KLayout wrote none for our labels, so the script asks for lower left, which is how viewers drew them before. The ring on each layer is still one polygon, but its cut line runs along the bottom inner edge rather than the top. A snapshot of both builds (`layout/snapshot.py`) differs in two pixels, on the outline of that cut line.
+
+`signoff extract signoff/core.toml error_amp` gives the same extracted netlist from both builds, 264 devices and 623 capacitors, line for line.
 
 ## bias_gen
 
