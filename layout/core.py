@@ -701,7 +701,7 @@ def draw_error_amp():
     track_nets = ["GATE", "NBIAS", "BOOST_OUT_GATE", "BOOST_IN_GATE", "FOLD_OUT", "VSS", "FOLD_IN", "SINK_LEG_OUT",
                   "SINK_LEG_IN", "SINK_OUT_A1", "SINK_IN_A1", "SINK_OUT_B1", "BOOST_IN_DRIVE", "SINK_IN_B1",
                   "SINK_OUT_A2", "BOOST_OUT_DRIVE", "SINK_IN_A2", "SINK_OUT_B2", "SINK_IN_B2", "SINK_ON", "TAIL_ON",
-                  "DAMP", "RANGE_LOW", "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "PBIAS", "VIN", "TAIL_LEG",
+                  "DAMP", "DMID", "CC_SW", "RANGE_LOW", "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "PBIAS", "VIN", "TAIL_LEG",
                   "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
     ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
              "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
@@ -718,7 +718,7 @@ def draw_error_amp():
 
     # The soft-switch MOS capacitors are drawn as one finger each, which halves their length in the row.
     switch_fingers = split("XSC", 1) + split("XTC", 1) + split("XRI1") + split("XB1") + split("XB2")
-    cascode_fingers = split("XSS1") + split("XSS2") + split("XC1") + split("XC2")
+    cascode_fingers = split("XSS1") + split("XSS2") + split("XC1") + split("XC2") + split("XCS") + split("XCSG") + split("XDSN")
 
     # PMOS wells, left to right
     wells = [
@@ -728,7 +728,7 @@ def draw_error_amp():
         ("SHIFT_IN", split("XF1")),
         ("SHIFT_OUT", split("XF2")),
         ("TAIL", common_centroid(devices, "XM1", "XM2", "TAIL")),
-        ("VIN", split("XLC1") + split("XLC2") + split("XOFF")),
+        ("VIN", split("XLC1") + split("XLC2") + split("XOFF") + split("XDSP")),
     ]
 
     # rhigh banks with both ends up, units as long as the NMOS row is tall
@@ -789,13 +789,15 @@ def draw_error_amp():
     x = mixed_nmos_row(sketch, cascode_fingers, x, nmos_top)
     cascodes_right = x
 
-    # gate damping resistor, turned at the end of the row
-    model, (first, second, _), params = devices["XRD"]
-    layer_box = sketch.device("rppd", {"w": params["w"], "l": params["l"], "b": "0"},
-                              x + 0.4, nmos_top - 1.4, rotation=90)
-    metal = layer_box("m1")
-    sketch.rise(metal.left + 0.15, metal.top, first)
-    sketch.rise(metal.right - 0.15, metal.top, second)
+    # gate damping resistors, turned at the end of the row
+    for name in ("XRD1", "XRD2"):
+        model, (first, second, _), params = devices[name]
+        layer_box = sketch.device("rppd", {"w": params["w"], "l": params["l"], "b": "0"},
+                                  x + 0.4, nmos_top - 1.4, rotation=90)
+        metal = layer_box("m1")
+        sketch.rise(metal.left + 0.15, metal.top, first)
+        sketch.rise(metal.right - 0.15, metal.top, second)
+        x = metal.right + GAP
     nmos_right = metal.right
 
     # PMOS row, placed so the load cascodes end over the NMOS cascodes
@@ -829,6 +831,20 @@ def draw_error_amp():
     vout = sketch.tracks["VOUT"]
     plate_via(sketch, "Metal2", "Metal5", bottom_plate.left + 0.45, vout, 2, 2)
     sketch.taps["VOUT"] = [bottom_plate.left + 0.45]
+    plates_top = bottom_plate.top
+
+    # CC_SW into XCC2, the high range's share of Cc, whose bottom plate is VOUT too
+    switched = sketch.tracks["CC_SW"]
+    switched_x = bottom_plate.right + 1.8
+    plate_via(sketch, "Metal2", "TopMetal1", switched_x, switched, 2, 2)
+    sketch.taps["CC_SW"].append(switched_x)
+    params = devices["XCC2"][2]
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, switched_x + 0.95, 0.3, anchor="m5")
+    top_plate = layer_box("tm1")
+    bottom_plate = layer_box("m5")
+    sketch.box("tm1", switched_x - 0.82, switched - 0.82, top_plate.left + 1.0, switched + 0.82)
+    plate_via(sketch, "Metal2", "Metal5", bottom_plate.left + 0.45, vout, 2, 2)
+    sketch.taps["VOUT"].append(bottom_plate.left + 0.45)
 
     # DAMP into XCD, whose bottom plate is VIN
     damp = sketch.tracks["DAMP"]
@@ -857,7 +873,7 @@ def draw_error_amp():
     sketch.draw_tracks(ports, math.inf)
 
     width = damping_plate.right + 0.3
-    height = max(rail + 0.5 + 0.8 + RING, bottom_plate.top + 0.3)
+    height = max(rail + 0.5 + 0.8 + RING, plates_top + 0.3)
     ring(sketch, 0, 0, width, height)
     sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
 

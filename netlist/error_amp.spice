@@ -87,12 +87,25 @@ XBC1 BOOST_IN_DRIVE VSS cap_cmim w=36u l=36u
 XBC2 BOOST_OUT_DRIVE VSS cap_cmim w=36u l=36u
 
 * compensation
-* 5.8 pF
+* 5.8 pF, and 2.2 pF more in the high range. At 50 uA into 200 pF the margin is set by how far
+* the Cc path's crossover lies above the zero beta gm1 / Cc, which grows with Cc squared, and
+* five segments of gate need the larger Cc. In the low range the larger Cc costs margin at
+* 200 uA to 1 mA, so its share is switched with the sinks' soft SINK_ON.
 XCC FOLD_OUT VOUT cap_cmim w=62u l=62u
+XCC2 CC_SW VOUT cap_cmim w=38u l=38u
+XCS FOLD_OUT SINK_ON CC_SW VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* In the low range XCC2 goes to VSS. Left floating, CC_SW had no operating point at ss 0 C.
+XCSG CC_SW TAIL_ON VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gate damping
-* 3.9 kOhm and 1.8 pF to VIN, sized with Cc over every load and both load capacitors
-XRD GATE DAMP VSS rppd w=1u l=15u b=0
+* 1.8 pF to VIN through 4.8 kOhm in the low range and 2.4 kOhm in the high range. Above 20 MHz
+* GATE sees about this resistor, which sets the gain of the Cc path where 20 pF at 2 to 5 mA
+* crosses over near 150 MHz, while 200 uA to 1 mA at 200 pF want the damping zero low.
+* XRD2 is shorted by a transmission gate in the high range, because GATE spans 0.3 V to VIN - 0.2 V.
+XRD1 GATE DMID VSS rppd w=1u l=9.2u b=0
+XRD2 DMID DAMP VSS rppd w=1u l=9.2u b=0
+XDSN DMID SINK_ON DAMP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDSP DMID TAIL_ON DAMP VIN sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCD DAMP VIN cap_cmim w=35u l=35u
 
 * hold-off

@@ -92,17 +92,18 @@ error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row
 
 | Item | Value |
 |---|---|
-| Size | 483.77 x 63.80 um (30865 um2) |
+| Size | 535.18 x 63.80 um (34144 um2) |
 | Input pair | XM1 and XM2 as ABBA ABBA ABBA ABBA with a TAIL dummy at each end, in their own n-well on TAIL |
 | Folding sinks | every series stage ABBA. The high-range legs (XS1B, XS2B) run from a VSS dummy to the main legs, and the main legs (XS1A, XS2A) sit between two VSS dummies |
 | Load mirror | XL1 and XL2 as ABBA with a VIN dummy at each end, followed by XLC1 and XLC2 side by side |
 | Cascodes and boosters | XC1 and XC2 side by side under XLC1 and XLC2. XB1 and XB2, XBL1 and XBL2, XFS1 and XFS2 are placed as pairs, and XF1 and XF2 get two equal n-wells on SHIFT_IN and SHIFT_OUT |
-| Resistors | XSR and XTR as 32 rhigh units of 9.375 um each, XRD in one piece, turned at the end of the NMOS row |
-| Capacitors | XBC1 and XBC2 at the left end over the rhigh banks, bottom plates on the VSS ring. XCC right of the output end, then XCD with its bottom plate on the VIN bus |
+| Resistors | XSR and XTR as 32 rhigh units of 9.375 um each, XRD1 and XRD2 in one piece each, turned side by side at the end of the NMOS row |
+| Capacitors | XBC1 and XBC2 at the left end over the rhigh banks, bottom plates on the VSS ring. XCC right of the output end, then the high range's share XCC2 on CC_SW, both bottom plates on VOUT, then XCD with its bottom plate on the VIN bus |
+| Range switches | XCS and XDSN after the output cascodes in the NMOS row, XDSP after XOFF in the last VIN well |
 
 The main sinks have three fingers a side in the netlist. They are drawn as two fingers of 7.125 um, which keeps the width and makes ABBA possible. The MOS capacitors XSC and XTC are drawn as one finger of 10 um each. LVS accepts both.
 
-The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2 and XOFF) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
+The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2, XCS, XDSN, XDSP and XOFF) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
 
 The track order puts GATE, FOLD_OUT, FOLD_IN and the cascode gates next to the NMOS row, and the load nets, PCAS, FB and VBUF next to the PMOS row. A GATE stub then never runs for long beside the gate or source stub of the same cascode. The booster outputs BOOST_IN_DRIVE and BOOST_OUT_DRIVE run between sink tracks, which only begin where the booster tracks end, so neither sees PBIAS or VIN beside it. Ports are labelled at the first tap of their track rather than at the left edge, so GATE, FB and VBUF carry no extra wire.
 
