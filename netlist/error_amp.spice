@@ -94,8 +94,10 @@ XBC2 BOOST_OUT_DRIVE VSS cap_cmim w=36u l=36u
 XCC FOLD_OUT VOUT cap_cmim w=62u l=62u
 XCC2 CC_SW VOUT cap_cmim w=38u l=38u
 XCS FOLD_OUT SINK_ON CC_SW VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* In the low range XCC2 goes to VSS. Left floating, CC_SW had no operating point at ss 0 C.
-XCSG CC_SW TAIL_ON VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* In the low range a weak sink holds CC_SW near VSS. Left floating, CC_SW had no operating point
+* at ss 0 C. A strong one, on at the same time as XCS halfway through a range change, pulled
+* FOLD_OUT down and VOUT up to VIN.
+XCSG CC_SW TAIL_ON VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * gate damping
 * 1.8 pF to VIN through 4.8 kOhm in the low range and 2.4 kOhm in the high range. Above 20 MHz

@@ -3,10 +3,10 @@
 
 * tracking capacitor
 * MIM like the gate damping capacitor that carries most of the native ripple, so the injection
-* and the native path move together between cap corners. 0.39 pF plus about 0.13 pF of the
+* and the native path move together between cap corners. 0.41 pF plus about 0.13 pF of the
 * transconductor gates against 34 uS of the generator's diode puts the corner near 10 MHz.
 * Sized with the high range's 8 pF of Cc, which lowers VOUT/VBUF more than the native path.
-XCBR VBR VSS cap_cmim w=16u l=16u
+XCBR VBR VSS cap_cmim w=16.5u l=16.5u
 
 * ripple transconductor
 * Four L 0.5u devices in series, each 2.25u a finger like the VBR diode (2u/0.5u), so gm here
