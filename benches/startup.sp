@@ -10,7 +10,8 @@ Xdut vin 0 vout vref ibias range rapsrc
 
 .control
 save v(vout) v(vin)
-tran 20n 60u
+* 5 ns steps at most: with IBIAS 20 us late, ss 105 C stopped on 'timestep too small' just after it arrived
+tran 20n 60u 0 5n
 meas tran vout_min min v(vout) from=50u to=60u
 meas tran vout_max max v(vout) from=50u to=60u
 meas tran vout_peak max v(vout) from=0 to=60u

@@ -288,6 +288,25 @@ OFFSET_LABEL = "VOUT error from mismatch, sigma"
 SPREAD_LABEL = "VOUT spread of the mismatch samples, sigma"
 OFFSET_LEAVES = ["error_amp", "refbuf", "ripple_amp", "divider", "bias_gen", "pass_device"]
 
+# loop margin by load, range and load capacitance, before and after the range-switched compensation
+LOOP_TEXT = [
+    "Two paths run from VOUT back to GATE. The divider and the input pair give beta gm1, about 80 uS, and Cc into "
+    "the fold node gives s Cc through the output cascode. Above the zero beta gm1 / Cc the Cc path carries the loop and "
+    "the phase recovers from the two integrators at GATE and VOUT, so the margin at light load is set by how far the "
+    "Cc path's crossover, near gm_pass Cc / (C_L C_GATE), lies above that zero. It is least at 50 uA into 200 pF, "
+    "where gm_pass is smallest, and in the high range, where five segments load GATE. At 1 to 5 mA into 20 pF the "
+    "loop crosses near 100 to 150 MHz, where GATE looks like the damping resistor, and that resistor against the pass "
+    "device's gate sets the last pole. At 200 uA to 1 mA into 200 pF the crossover lies at 5 to 20 MHz, where the "
+    "damping zero (the resistor against 1.8 pF) gives the lead.",
+    "With one Cc of 5.8 pF and one damping resistor of 3.9 kOhm the worst margin was 46.4 deg (high range, 50 uA, "
+    "200 pF, ff_cold). A larger Cc or a smaller resistor mended the high range and cost the low range its margin at "
+    "200 uA to 1 mA, so both now switch with the range. The high range has 8.0 pF and 2.4 kOhm, the low range 5.8 pF "
+    "and 4.8 kOhm. The larger Cc lowers VOUT/VBUF by about 0.7 dB more than the native path, so the tracking "
+    "capacitor of the ripple amplifier grew from 0.31 to 0.41 pF to keep the cancellation centred.",
+]
+LOOP_SOURCE = "LOOP_SOURCE_PLACEHOLDER"
+LOOP_ROWS = []
+
 LOADS_HIGH = [5e-5, 5e-4, 1e-3, 2e-3, 5e-3]
 LOADS_LOW = [5e-5, 5e-4, 1e-3]
 
@@ -811,6 +830,11 @@ def write(sources, out, with_plots=True):
         text += [table(["Block", "Area (um2)"], area_rows), "",
                  f"Areas from the drawn layout, as `signoff run signoff/core.toml` reports them in "
                  f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
+
+    text += ["## Loop stability", ""]
+    for paragraph in LOOP_TEXT:
+        text += [paragraph, ""]
+    text += [table(["Range", "Load", "Load capacitance", "Before (deg)", "After (deg)"], LOOP_ROWS), "", LOOP_SOURCE, ""]
 
     text += ["## Weak points", ""]
     specs = read_specs(sources.config)

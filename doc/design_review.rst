@@ -114,7 +114,8 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        pF, and a smaller Cc loses 50 uA at 200 pF.
      - Cc of 5.8 pF into the fold node, cascodes of 64 um at 20 uA with gain boosters, and a damping
        network of 3.9 kOhm with 1.8 pF from GATE to VIN, sized over every load and both load
-       capacitances.
+       capacitances. Later switched with the range for 50 degrees: 8.0 pF and 2.4 kOhm in the high
+       range, 5.8 pF and 4.8 kOhm in the low range (failure note on one compensation for both ranges).
      - loop worst 47.7 degrees over every corner and case (sign-off run). The crossover at 5 mA is
        1.2 to 2.4 MHz, a little under the plan's 2 MHz at tt and below it hot, which was kept to hold
        the margin at ff_cold.

@@ -21,10 +21,10 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 
 | Block | What it is |
 |---|---|
-| bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side, and makes VBR (a PMOS diode on a regulated-cascode sink, filtered by the ripple amplifier's cmim) and BIAS_OK, with its own start-up. With the drawn core VBR tracks VIN up to 12.0 MHz at tt, 9.4 MHz at ss_hot and 14.2 MHz at ff_cold (bias_dc) |
+| bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side, and makes VBR (a PMOS diode on a regulated-cascode sink, filtered by the ripple amplifier's cmim) and BIAS_OK, with its own start-up. With the drawn core VBR tracks VIN up to 9.5 MHz at tt, 7.5 MHz at ss_hot and 11.3 MHz at ff_cold (bias_dc) |
 | ripple_amp | a cascoded stack of L 0.5u PMOS fingers like the VBR diode on VIN minus VBR, with a one-finger replica whose current returns four times over out of INJ through long NMOS devices. The return's corner is the diode's gm against an NMOS capacitor, about 0.35 MHz |
 | refbuf | unity-gain telescopic buffer with a PMOS pair, a balanced cascoded NMOS mirror and INJ at the diode node |
-| error_amp | folded cascode with a PMOS pair, gain-boosted NMOS cascodes, Cc of 5.8 pF from VOUT into the fold node, a 3.9 kOhm and 1.8 pF damping network from GATE to VIN, range legs switched in series, and a hold-off of GATE while BIAS_OK is low |
+| error_amp | folded cascode with a PMOS pair, gain-boosted NMOS cascodes, Cc from VOUT into the fold node and a damping network of 1.8 pF from GATE to VIN, both switched with the range (8.0 pF and 2.4 kOhm in the high range, 5.8 pF and 4.8 kOhm in the low range), range legs switched in series, and a hold-off of GATE while BIAS_OK is low |
 | pass_device | five 64 um sg13_lv_pmos segments, four of them switched in over about 1 us by RANGE_HIGH, and a leakage-tracking bleeder |
 | divider | three 33.4 kOhm rppd units with end dummies, FB = VOUT / 3 |
 
