@@ -92,7 +92,7 @@ error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row
 
 | Item | Value |
 |---|---|
-| Size | 535.18 x 63.80 um (34144 um2) |
+| Size | 546.52 x 63.80 um (34868 um2) |
 | Input pair | XM1 and XM2 as ABBA ABBA ABBA ABBA with a TAIL dummy at each end, in their own n-well on TAIL |
 | Folding sinks | every series stage ABBA. The high-range legs (XS1B, XS2B) run from a VSS dummy to the main legs, and the main legs (XS1A, XS2A) sit between two VSS dummies |
 | Load mirror | XL1 and XL2 as ABBA with a VIN dummy at each end, followed by XLC1 and XLC2 side by side |
