@@ -118,7 +118,8 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        range, 5.8 pF and 4.8 kOhm in the low range (failure note on one compensation for both ranges).
      - loop worst 47.7 degrees over every corner and case (sign-off run). The crossover at 5 mA is
        1.2 to 2.4 MHz, a little under the plan's 2 MHz at tt and below it hot, which was kept to hold
-       the margin at ff_cold.
+       the margin at ff_cold. With the range-switched compensation the worst is 50.96 degrees over
+       the locked corners and 50.44 at the crossings (CI run of 5e15992).
    * - 10
      - high
      - PSR at 1 MHz was -30.4 dB at slow MOS, 105 C, bcs passives, 5 mA (sb_hot), and the
