@@ -308,7 +308,6 @@ LOOP_TEXT = [
     "the damping zero gives at 1 mA into 200 pF (51.2 deg at ff_hot), so 2.4 kOhm sits where the two meet.",
 ]
 
-
 LOOP_SOURCE = ("Loop bench, worst over the probes at FB and GATE and over the five locked corners and the five corners "
                "of the crossing configuration, on the extracted core, corner in parentheses. Before: `signoff sim` "
                "runs at d754753. After: the CI run of 5e15992.")

@@ -692,6 +692,20 @@ def plate_via(sketch, bottom, top, x, y, columns=1, rows=1):
     sketch.device("via_stack", params, x - (box.right - box.left) / 2, y - (box.top - box.bottom) / 2)
 
 
+def compensation_capacitor(sketch, devices, name, x):
+    """A MIM from its top plate's track, reached at x, to VOUT on its bottom plate. Returns the bottom plate."""
+    _, (net, _), params = devices[name]
+    track = sketch.tracks[net]
+    plate_via(sketch, "Metal2", "TopMetal1", x, track, 2, 2)
+    sketch.taps[net].append(x)
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, x + 0.95, 0.3, anchor="m5")
+    top_plate, bottom_plate = layer_box("tm1"), layer_box("m5")
+    sketch.box("tm1", x - 0.82, track - 0.82, top_plate.left + 1.0, track + 0.82)
+    plate_via(sketch, "Metal2", "Metal5", bottom_plate.left + 0.45, sketch.tracks["VOUT"], 2, 2)
+    sketch.taps.setdefault("VOUT", []).append(bottom_plate.left + 0.45)
+    return bottom_plate
+
+
 def draw_error_amp():
     devices = read_netlist("error_amp")
     sketch = Sketch("error_amp")
@@ -701,8 +715,8 @@ def draw_error_amp():
     track_nets = ["GATE", "NBIAS", "BOOST_OUT_GATE", "BOOST_IN_GATE", "FOLD_OUT", "VSS", "FOLD_IN", "SINK_LEG_OUT",
                   "SINK_LEG_IN", "SINK_OUT_A1", "SINK_IN_A1", "SINK_OUT_B1", "BOOST_IN_DRIVE", "SINK_IN_B1",
                   "SINK_OUT_A2", "BOOST_OUT_DRIVE", "SINK_IN_A2", "SINK_OUT_B2", "SINK_IN_B2", "SINK_ON", "TAIL_ON",
-                  "DAMP", "DMID", "CC_SW", "RANGE_LOW", "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "PBIAS", "VIN", "TAIL_LEG",
-                  "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
+                  "DAMP", "DMID", "CC_SW", "RANGE_LOW", "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "PBIAS",
+                  "VIN", "TAIL_LEG", "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
     ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
              "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
 
@@ -718,7 +732,8 @@ def draw_error_amp():
 
     # The soft-switch MOS capacitors are drawn as one finger each, which halves their length in the row.
     switch_fingers = split("XSC", 1) + split("XTC", 1) + split("XRI1") + split("XB1") + split("XB2")
-    cascode_fingers = split("XSS1") + split("XSS2") + split("XC1") + split("XC2") + split("XCS") + split("XCSG") + split("XDSN")
+    cascode_fingers = (split("XSS1") + split("XSS2") + split("XC1") + split("XC2") + split("XCS") + split("XCSG")
+                       + split("XDSN"))
 
     # PMOS wells, left to right
     wells = [
@@ -817,34 +832,9 @@ def draw_error_amp():
         x = right + WELL_SPACE + 0.8
     pmos_right = right
 
-    # FOLD_OUT into XCC, whose bottom plate is VOUT
-    fold = sketch.tracks["FOLD_OUT"]
-    fold_x = max(nmos_right, pmos_right) + 1.0 + 0.82
-    plate_via(sketch, "Metal2", "TopMetal1", fold_x, fold, 2, 2)
-    sketch.taps["FOLD_OUT"].append(fold_x)
-    params = devices["XCC"][2]
-    compensation_x = fold_x + 0.95
-    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, compensation_x, 0.3, anchor="m5")
-    top_plate = layer_box("tm1")
-    bottom_plate = layer_box("m5")
-    sketch.box("tm1", fold_x - 0.82, fold - 0.82, top_plate.left + 1.0, fold + 0.82)
-    vout = sketch.tracks["VOUT"]
-    plate_via(sketch, "Metal2", "Metal5", bottom_plate.left + 0.45, vout, 2, 2)
-    sketch.taps["VOUT"] = [bottom_plate.left + 0.45]
-    plates_top = bottom_plate.top
-
-    # CC_SW into XCC2, the high range's share of Cc, whose bottom plate is VOUT too
-    switched = sketch.tracks["CC_SW"]
-    switched_x = bottom_plate.right + 1.8
-    plate_via(sketch, "Metal2", "TopMetal1", switched_x, switched, 2, 2)
-    sketch.taps["CC_SW"].append(switched_x)
-    params = devices["XCC2"][2]
-    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, switched_x + 0.95, 0.3, anchor="m5")
-    top_plate = layer_box("tm1")
-    bottom_plate = layer_box("m5")
-    sketch.box("tm1", switched_x - 0.82, switched - 0.82, top_plate.left + 1.0, switched + 0.82)
-    plate_via(sketch, "Metal2", "Metal5", bottom_plate.left + 0.45, vout, 2, 2)
-    sketch.taps["VOUT"].append(bottom_plate.left + 0.45)
+    # Cc into the fold node, then the high range's share on CC_SW
+    compensation = compensation_capacitor(sketch, devices, "XCC", max(nmos_right, pmos_right) + 1.0 + 0.82)
+    bottom_plate = compensation_capacitor(sketch, devices, "XCC2", compensation.right + 1.8)
 
     # DAMP into XCD, whose bottom plate is VIN
     damp = sketch.tracks["DAMP"]
@@ -873,7 +863,7 @@ def draw_error_amp():
     sketch.draw_tracks(ports, math.inf)
 
     width = damping_plate.right + 0.3
-    height = max(rail + 0.5 + 0.8 + RING, plates_top + 0.3)
+    height = max(rail + 0.5 + 0.8 + RING, compensation.top + 0.3)
     ring(sketch, 0, 0, width, height)
     sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
 
