@@ -1,5 +1,4 @@
 * rapsrc model, output noise of the product circuit
-.param iload=5e-3
 
 Vsup sup 0 dc {vdd} ac 1
 Rload vout 0 {0.9/iload}

@@ -9,6 +9,10 @@ loaded by its real neighbours and the drawn leaves enter as extracted netlists:
     H_ref     VOUT/VBUF of the closed loop with the AC on VREF alone (model/closed.sp)
 
 The product's own VOUT/VIN, from the first run of model/closed.sp, is the transistor figure.
+The injection that would leave no residual is -H_native / H_ref. It is printed beside the built one, and
+the built one again with refbuf's tail at half and twice its current (every PMOS from VIN into TAIL
+given m = 0.5 or 2 in a copy of the cells), since the injection at VBUF is the INJ current over gm of
+the buffer's pair.
 The output noise is an estimate from .noise of the same circuit (model/noise.sp), with the bench's
 own sources in place (VREF through 10 kOhm, IBIAS from a kit PMOS mirror). The VOUT error from the
 leaves' mismatch is an estimate too, from their offsets referred to the output (model/offset.py).
@@ -42,6 +46,8 @@ NOISE_SPOTS_HZ = {"1khz": 1e3, "100khz": 1e5}
 NOISE_BAND_HZ = (10, 10e6)
 
 FREQUENCY_HZ = 1e6
+
+TAIL_SCALES = {"half": 0.5, "twice": 2.0}
 
 # ngspice exits 0 after many failures, so its log is read as well
 FAILED = re.compile(r"^\s*error|error:|timestep too small|singular matrix|no such vector|"
@@ -180,6 +186,57 @@ def figures(closed, quiet, reference):
     }
 
 
+def required(quiet, reference):
+    """The injection at VBUF that would cancel the native path exactly, -H_native / H_ref."""
+    if reference["reference"] == 0:
+        raise ModelError("the loop from VBUF to VOUT is exactly zero")
+    return -quiet["native"] / reference["reference"]
+
+
+def injection_figures(closed, quiet, reference, suffix=""):
+    """The built injection beside the one that cancels, as a gain and a phase."""
+    injection = closed["vbuf"] - quiet["vbuf"]
+    needed = required(quiet, reference)
+    if injection == 0:
+        raise ModelError("the injection makes no ripple at VBUF")
+    return {
+        f"injection{suffix}_1mhz_db": db(injection),
+        f"injection{suffix}_deg": degrees(injection),
+        f"built_over_required{suffix}_db": db(injection / needed),
+        f"built_over_required{suffix}_deg": degrees(injection / needed),
+        f"psr{suffix}_transistor_1mhz_db": db(closed["psr"]),
+    }
+
+
+def scale_tail(text, factor):
+    """The cells with every device of refbuf's tail, a PMOS from VIN into TAIL, at factor times its current."""
+    lines = []
+    scaled = 0
+    cell = None
+    for card in offset.cards(text):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1].lower()
+        elif keyword == ".ends":
+            cell = None
+        elif cell == "refbuf" and keyword[0] == "x":
+            nodes, kind, parameters = offset.instance(words)
+            if kind == "sg13_lv_pmos" and len(nodes) == 4 and nodes[0].lower() == "tail" \
+                    and nodes[2].lower() == "vin":
+                multiplier = offset.number(parameters.pop("m", "1")) * factor
+                words = [word for word in words if not word.lower().startswith("m=")] + [f"m={multiplier:g}"]
+                scaled += 1
+        lines.append(" ".join(words))
+    if not scaled:
+        raise ModelError("refbuf has no tail device (a PMOS from VIN into TAIL) to scale")
+    return "\n".join(lines) + "\n"
+
+
+def range_top(range_high):
+    return 5e-3 if range_high > 0.5 else 1e-3
+
+
 def parameter(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value is None or value == "":
@@ -261,17 +318,35 @@ def main(argv=None):
         if not value or not Path(value).is_file():
             raise ModelError(f"{name} names no file")
     settings = {name: parameter(name) for name in ("range_high", "cload")}
+    # the top of the range where a row names no load
+    settings["iload"] = parameter("iload") if os.environ.get("SIGNOFF_ILOAD") else range_top(settings["range_high"])
 
     closed = simulate("closed", folder, header, netlist, settings)
     quiet = simulate("quiet", folder, header, netlist, settings)
     found = figures(closed["closed.txt"], quiet["quiet.txt"], closed["reference.txt"])
+    needed = required(quiet["quiet.txt"], closed["reference.txt"])
+    found["required_injection_1mhz_db"] = db(needed)
+    found["required_injection_deg"] = degrees(needed)
+    found.update(injection_figures(closed["closed.txt"], quiet["quiet.txt"], closed["reference.txt"]))
+
+    # the same with refbuf's tail at half and twice its current
+    for name, factor in TAIL_SCALES.items():
+        cells = folder / f"cells_tail_{name}.spice"
+        cells.write_text(f"* the leaves with refbuf's tail at {factor:g} times its current; written by model/psr.py\n"
+                         + scale_tail(Path(netlist).read_text(), factor))
+        scaled_closed = simulate("closed", folder, header, cells, settings)
+        scaled_quiet = simulate("quiet", folder, header, cells, settings)
+        found.update(injection_figures(scaled_closed["closed.txt"], scaled_quiet["quiet.txt"],
+                                       scaled_closed["reference.txt"], f"_{name}_tail"))
 
     # output noise, a model estimate from .noise
     simulate("noise", folder, header, netlist, settings)
     found.update(noise_figures(*read_noise(folder / "noise.txt", folder / "noise_total.txt")))
 
     # VOUT error from the leaves' mismatch, a model estimate
-    found.update(offset_estimate(folder, header, netlist, settings))
+    # at the mismatch rows' own 5 mA, which model/offset.sp sets
+    found.update(offset_estimate(folder, header, netlist,
+                                 {name: value for name, value in settings.items() if name != "iload"}))
 
     for name, value in found.items():
         print(f"{name} = {value:.4f}")

@@ -1,11 +1,10 @@
 * rapsrc model, injection held quiet
 * VBR at the ripple amplifier follows VIN exactly at AC and the generator's VBR at DC, as in the psr_quiet bench.
-.param iload=5e-3
 
 Vsup sup 0 dc {vdd} ac 1
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr_gen vbr_amp
-+ vbuf vbuf cascode cascode boost_in boost_in boost_out boost_out rapsrc_open
++ vbuf vbuf cascode cascode boost_in boost_in boost_out boost_out isense isense rapsrc_open
 Lhold vbr_gen vbr_amp 1
 Chold vbr_amp vin 1
 

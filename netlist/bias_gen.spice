@@ -1,5 +1,5 @@
 * bias_gen
-.subckt bias_gen VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR BIAS_OK CASCODE_DRIVE CASCODE_GATE
+.subckt bias_gen VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR BIAS_OK CASCODE_DRIVE CASCODE_GATE ISENSE NADP
 
 * reference diode
 * 2.5 uA/um at L 2u, gm/ID 10.5 (between 2.79 uA/um at 10 and 1.75 at 12)
@@ -57,5 +57,17 @@ XPOFF NOT_OK BIAS_OK VIN VIN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u
 * because OKB rests near 0.07 V at ff 105 C, enough to leak 66 nA into PBIAS.
 XNST PBIAS NOT_OK STMID VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNSTB STMID NBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* adaptive buffer bias
+* NADP sets 0.57 uA a refbuf tail finger, less 0.09 of ISENSE, down to nothing near 6.5 uA of ISENSE
+* (400 uA a segment). The buffer needs more gm at light load, where the loop passes less of VBUF to VOUT.
+XAS ADAPT PBIAS VIN VIN sg13_lv_pmos w=1.6u l=2u as=0.544p ad=0.544p ps=4.88u pd=4.88u
+* ISENSE in, about 0.18 of it out of ADAPT: 7.6u in two fingers against one 2u finger
+XAI ISENSE ISENSE VSS VSS sg13_lv_nmos w=7.6u l=2u ng=2 as=1.672p ad=0.912p ps=11.28u pd=5.64u
+XAO ADAPT ISENSE VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* what is left, mirrored 1:1 into the NADP diode, two refbuf tail fingers
+XAD ADAPT ADAPT VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAM NADP ADAPT VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAP NADP NADP VIN VIN sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 .ends bias_gen

@@ -1,5 +1,5 @@
 * pass_device
-.subckt pass_device VIN VSS GATE VOUT RANGE_HIGH NBIAS
+.subckt pass_device VIN VSS GATE VOUT RANGE_HIGH NBIAS ISENSE
 
 * segments
 * 64 um each at L 0.13u, 16 fingers of 4 um: 17.9 uA/um at VSG 0.78 V, VSD 0.165 V, ss 0 C,
@@ -26,10 +26,12 @@ XSOFF SEG SWITCH_N VIN VIN sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u
 * soft switching
 * The switch gates move with a time constant of about 1 us. A hard switch at 1 mA made the
 * current jump fivefold, and VOUT fell to 45 mV into 20 pF at ff 0 C (range_switch).
+* MIM, not MOS, capacitors: the gate leakage of a MOS capacitor through 0.8 MOhm left SWITCH_P
+* 120 mV under VIN at ff 105 C, and the half-open XSP tied the off segments to GATE.
 XRSN HIGH SWITCH_N VSS rhigh w=0.5u l=300u b=0
-XCSN VSS SWITCH_N VSS VSS sg13_lv_nmos w=10u l=15u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XCSN SWITCH_N VSS cap_cmim w=30u l=30u
 XRSP HIGH_B SWITCH_P VSS rhigh w=0.5u l=300u b=0
-XCSP VSS SWITCH_P VSS VSS sg13_lv_nmos w=10u l=15u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XCSP SWITCH_P VSS cap_cmim w=30u l=30u
 
 * leakage bleeder
 * the replica is one fifth of the pass device held at VSG 0.2 V, the top of GATE's window,
@@ -39,5 +41,16 @@ XBR VIN VREP VSS rppd w=1u l=150u b=0
 XBP BLEED VREP VIN VIN sg13_lv_pmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 XBD BLEED BLEED VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBM VOUT BLEED VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sense slice
+* One 1u finger beside segment 1 on GATE, 1/64 of a segment, so ISENSE follows the current of
+* each segment that is on, whatever the range: 15.6 uA at 1 mA a segment
+XSL SLICE GATE VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the cascode holds SLICE at VOUT: its gate sits one VSG of a like diode under VOUT, and four
+* times the diode's width puts the two at one current density near 2 uA of ISENSE
+XSC ISENSE VCAS SLICE VIN sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSD VCAS VCAS VOUT VIN sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5 uA from NBIAS
+XSB VCAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends pass_device

@@ -4,13 +4,14 @@
 * rapsrc ties each pair; the benches open one pair at a time
 .subckt rapsrc_open VIN VSS VOUT VREF IBIAS RANGE_HIGH FB_DIV FB_EA GATE_EA GATE_PASS VBR_GEN VBR_AMP
 + VBUF BUF_FB CASCODE_DRIVE CASCODE_GATE BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE
++ ISENSE_PASS ISENSE_GEN
 
-XBIAS VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR_GEN BIAS_OK CASCODE_DRIVE CASCODE_GATE bias_gen
+XBIAS VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR_GEN BIAS_OK CASCODE_DRIVE CASCODE_GATE ISENSE_GEN NADP bias_gen
 XRIPPLE VIN VSS VBR_AMP NBIAS PCAS INJ ripple_amp
-XBUF VIN VSS VREF INJ VBUF BUF_FB PBIAS refbuf
+XBUF VIN VSS VREF INJ VBUF BUF_FB PBIAS NADP RANGE_HIGH refbuf
 XEA VIN VSS VBUF FB_EA GATE_EA VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS
 + BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE error_amp
-XPASS VIN_PASS VSS GATE_SEG VOUT_PASS RANGE_HIGH NBIAS pass_device
+XPASS VIN_PASS VSS GATE_SEG VOUT_PASS RANGE_HIGH NBIAS ISENSE_PASS pass_device
 XDIV VOUT FB_DIV VSS divider
 
 * power wiring
@@ -32,10 +33,12 @@ XCNB NBIAS VSS cparasitic c=25f
 XCPB PBIAS VSS cparasitic c=25f
 XCNC NCAS VSS cparasitic c=15f
 XCPC PCAS VSS cparasitic c=15f
+XCNA NADP VSS cparasitic c=15f
+XCIS ISENSE_GEN VSS cparasitic c=25f
 
 .ends rapsrc_open
 
 .subckt rapsrc VIN VSS VOUT VREF IBIAS RANGE_HIGH
 XCORE VIN VSS VOUT VREF IBIAS RANGE_HIGH FB FB GATE GATE VBR VBR
-+ VBUF VBUF CASCODE CASCODE BOOST_IN BOOST_IN BOOST_OUT BOOST_OUT rapsrc_open
++ VBUF VBUF CASCODE CASCODE BOOST_IN BOOST_IN BOOST_OUT BOOST_OUT ISENSE ISENSE rapsrc_open
 .ends rapsrc

@@ -1,9 +1,19 @@
 * refbuf
-.subckt refbuf VIN VSS VREF INJ VBUF FB PBIAS
+.subckt refbuf VIN VSS VREF INJ VBUF FB PBIAS NADP RANGE_HIGH
 
 * tail
-* 16u from PBIAS at 0.625 uA/um, 10 uA (gm/ID 10 at L 2u, 0.66 uA/um)
-XMT TAIL PBIAS VIN VIN sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 1u/2u fingers: 16 from PBIAS at 0.67 uA (gm/ID 10 at L 2u), 10.7 uA as before, and 16 from NADP
+* at up to 0.57 uA. Six of each are switched off in the low range, which needs 0.6 times the gm for
+* the same injection at the same current a segment.
+XMT TAIL PBIAS VIN VIN sg13_lv_pmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+XMTH TAIL_HIGH PBIAS VIN VIN sg13_lv_pmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMA TAIL NADP VIN VIN sg13_lv_pmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+XMAH TAIL_HIGH NADP VIN VIN sg13_lv_pmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+
+* range switch
+XRI RANGE_LOW RANGE_HIGH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRP RANGE_LOW RANGE_HIGH VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTS TAIL RANGE_LOW TAIL_HIGH VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair
 * The pair and its cascodes share one n-well on TAIL. With no body effect the tail keeps
