@@ -13,7 +13,8 @@ vref ibias_src ibias 0
 * keeps the open IBIAS pin solvable when iref is 0
 rleak ibias 0 1g
 
-XBIAS vin_gen 0 ibias nbias pbias ncas pcas vbr bias_ok cascode cascode bias_gen
+* ISENSE carries no sense current here, so NADP sits at its light-load value
+XBIAS vin_gen 0 ibias nbias pbias ncas pcas vbr bias_ok cascode cascode isense nadp bias_gen
 
 * VBR load as in rapsrc
 XRIPPLE vin 0 vbr nbias pcas inj ripple_amp

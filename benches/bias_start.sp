@@ -2,7 +2,7 @@
 
 .include netlist/bias_gen.spice
 .include netlist/ripple_amp.spice
-.param vdd=1.2 ramp=1e-6 igen_design=8.8e-6
+.param vdd=1.2 ramp=1e-6 igen_design=11.2e-6
 .csparam vdd={vdd}
 .csparam ramp={ramp}
 .csparam igen_design={igen_design}
@@ -17,7 +17,8 @@ iref pref 0 5u
 XPREF pref pref vin vin sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPOUT ibias pref vin vin sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-XBIAS vin_gen 0 ibias nbias pbias ncas pcas vbr bias_ok cascode cascode bias_gen
+* ISENSE carries no sense current here, so NADP sits at its light-load value
+XBIAS vin_gen 0 ibias nbias pbias ncas pcas vbr bias_ok cascode cascode isense nadp bias_gen
 XRIPPLE vin 0 vbr nbias pcas inj ripple_amp
 XINJ inj inj 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

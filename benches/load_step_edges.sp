@@ -1,10 +1,12 @@
-* rapsrc load step 0.5 to 5 mA and back, 100 ns edges
+* rapsrc load step from the light load to 5 mA and back, 100 ns edges
 .include benches/fixture.inc
 .include netlist/rapsrc.spice
 
+.param light=5e-4
+
 Vsup sup 0 {vdd}
-Rload vout 0 1.8k
-Istep vout 0 pwl(0 0 1u 0 1.1u 4.5m 5.5u 4.5m 5.6u 0)
+Rload vout 0 {0.9/light}
+Istep vout 0 pwl(0 0 1u 0 1.1u {5m-light} 5.5u {5m-light} 5.6u 0)
 Xdut vin 0 vout vref ibias range rapsrc
 
 .control

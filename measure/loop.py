@@ -8,6 +8,9 @@ of each run, the return ratio is
     T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2))
 
 which is positive at DC for negative feedback.
+
+A loop whose gain never reaches 0 dB (the sense loop of the adaptive bias) is judged by its peak
+gain over frequency instead (--peak).
 """
 
 import argparse
@@ -79,6 +82,16 @@ def crossings(frequency, gain):
     return found
 
 
+def peak(frequency, gain):
+    """The largest magnitude of the loop gain over the sweep, and where it lies."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if len(frequency) != len(magnitude) or len(frequency) < 2:
+        raise ProbeError("frequency and gain must be of equal length, two points at least")
+    index = int(np.argmax(magnitude))
+    return float(magnitude[index]), float(frequency[index])
+
+
 def worst_margin(frequency, gain):
     return min(margin for _, margin in crossings(frequency, gain))
 
@@ -90,6 +103,8 @@ def main(argv=None):
     parser.add_argument("--expect", type=int, default=0, help="number of probe files that must be present")
     parser.add_argument("--expect-by-range", default=None, metavar="LOW,HIGH",
                         help="probe files expected in the low and high range, by $SIGNOFF_RANGE_HIGH")
+    parser.add_argument("--peak", action="store_true",
+                        help="print the peak loop gain over frequency rather than the margins")
     args = parser.parse_args(argv)
     if args.expect_by_range:
         low, high = (int(word) for word in args.expect_by_range.split(","))
@@ -112,16 +127,23 @@ def main(argv=None):
     for path in files:
         frequency, v = read_probe(path)
         gain = tian_loop_gain(v["v1"], v["i1"], v["v2"], v["i2"])
+        name = path.stem.removeprefix("loop_")
+        if args.peak:
+            largest, where = peak(frequency, gain)
+            print(f"peak_gain_{name} = {largest:.5f}")
+            print(f"peak_{name}_mhz = {where / 1e6:.4f}")
+            print(f"gain_{name}_dc = {gain[0].real:.5f}")
+            worst = largest if worst is None else max(worst, largest)
+            continue
         found = crossings(frequency, gain)
         margin = min(m for _, m in found)
         unity = found[0][0]
-        name = path.stem.removeprefix("loop_")
         print(f"pm_{name}_deg = {margin:.3f}")
         print(f"ugf_{name}_mhz = {unity / 1e6:.4f}")
         print(f"crossings_{name} = {len(found)}")
         print(f"gain_{name}_db = {20 * math.log10(abs(gain[0])):.3f}")
         worst = margin if worst is None else min(worst, margin)
-    print(f"pm_deg = {worst:.3f}")
+    print(f"peak_gain = {worst:.5f}" if args.peak else f"pm_deg = {worst:.3f}")
     return 0
 
 

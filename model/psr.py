@@ -344,9 +344,9 @@ def main(argv=None):
     found.update(noise_figures(*read_noise(folder / "noise.txt", folder / "noise_total.txt")))
 
     # VOUT error from the leaves' mismatch, a model estimate
-    # at the mismatch rows' own 5 mA, which model/offset.sp sets
+    # at the top of the range, the mismatch rows' own 5 mA in the high range
     found.update(offset_estimate(folder, header, netlist,
-                                 {name: value for name, value in settings.items() if name != "iload"}))
+                                 dict(settings, iload=range_top(settings["range_high"]))))
 
     for name, value in found.items():
         print(f"{name} = {value:.4f}")

@@ -67,7 +67,11 @@ XAI ISENSE ISENSE VSS VSS sg13_lv_nmos w=7.6u l=2u ng=2 as=1.672p ad=0.912p ps=1
 XAO ADAPT ISENSE VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * what is left, mirrored 1:1 into the NADP diode, two refbuf tail fingers
 XAD ADAPT ADAPT VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAM NADP ADAPT VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.8 MOhm and 1.2 pF hold the sense path to about 170 kHz, well under the loop's crossover. With
+* its poles near 2 MHz the path fed GATE back into itself and took up to 4.7 degrees of margin.
+XAR ADAPT ADAPT_SLOW VSS rhigh w=0.5u l=300u b=0
+XAF ADAPT_SLOW VSS cap_cmim w=28u l=28u
+XAM NADP ADAPT_SLOW VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAP NADP NADP VIN VIN sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 .ends bias_gen

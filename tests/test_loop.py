@@ -149,3 +149,44 @@ def test_expected_count_follows_the_range(tmp_path, monkeypatch, setting, files,
     else:
         monkeypatch.setenv("SIGNOFF_RANGE_HIGH", setting)
     assert loop.main(["--dir", str(tmp_path), "--expect-by-range", "2,4"]) == result
+
+
+def resonance(frequency, dc_gain, center_hz, damping):
+    s = 2j * np.pi * np.asarray(frequency)
+    w0 = 2 * np.pi * center_hz
+    return dc_gain * w0 ** 2 / (s ** 2 + 2 * damping * w0 * s + w0 ** 2)
+
+
+def test_peak_of_a_resonance_matches_closed_form():
+    # a second-order low pass of 0.05 at DC with zeta 0.1 peaks at 0.05 / (2 zeta sqrt(1 - zeta^2))
+    gain = resonance(FREQUENCY, 0.05, 3e6, 0.1)
+    largest, where = loop.peak(FREQUENCY, gain)
+    assert largest == pytest.approx(0.05 / (2 * 0.1 * np.sqrt(1 - 0.01)), rel=0.01)
+    assert where == pytest.approx(3e6 * np.sqrt(1 - 2 * 0.01), rel=0.02)
+
+
+def test_peak_of_a_plain_pole_is_its_dc_gain():
+    largest, where = loop.peak(FREQUENCY, poles(FREQUENCY, 0.2, 1e5))
+    assert largest == pytest.approx(0.2, rel=1e-6)
+    assert where == FREQUENCY[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_peak_over_files_is_the_largest_in_both_orders(tmp_path, capsys, order):
+    cases = [resonance(FREQUENCY, 0.05, 3e6, 0.5), resonance(FREQUENCY, 0.05, 3e6, 0.05)]
+    names = []
+    for k in order:
+        path = tmp_path / f"loop_case{k}.txt"
+        write_probe(path, FREQUENCY, cases[k])
+        names.append(str(path))
+    assert loop.main(["--peak"] + names) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    peaks = [loop.peak(FREQUENCY, gain)[0] for gain in cases]
+    assert peaks[1] > 5 * peaks[0]
+    assert float(printed["peak_gain"]) == pytest.approx(max(peaks), rel=1e-4)
+    assert "pm_deg" not in printed
+
+
+def test_peak_needs_two_points():
+    with pytest.raises(loop.ProbeError):
+        loop.peak([1.0], [0.1])

@@ -158,3 +158,71 @@ def test_missing_noise_total_fails(tmp_path):
     totals.unlink()
     with pytest.raises(psr.ModelError, match="no such"):
         psr.read_noise(spectrum, totals)
+
+
+REFBUF_CELLS = """* leaves
+.subckt refbuf VIN VSS VREF INJ VBUF FB PBIAS NADP RANGE_HIGH
+XMT TAIL PBIAS VIN VIN sg13_lv_pmos w=10u l=2u ng=10
+XMA tail NADP VIN VIN sg13_lv_pmos w=10u l=2u m=2
++ ng=10
+XMTH TAIL_HIGH PBIAS VIN VIN sg13_lv_pmos w=6u l=2u ng=6
+XM1 P1 VREF TAIL TAIL sg13_lv_pmos w=16u l=1u
+X14 tail tail tail tail sg13_lv_pmos w=4u l=1u
+.ends refbuf
+.subckt error_amp VIN VSS TAIL
+XT1 TAIL PBIAS VIN VIN sg13_lv_pmos w=16u l=2u
+.ends error_amp
+"""
+
+
+def multipliers(text):
+    found = {}
+    for words in psr.offset.subcircuits(text)["refbuf"]:
+        parameters = psr.offset.instance(words)[2]
+        found[words[0]] = float(parameters.get("m", "1"))
+    return found
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_tail_scaling_touches_the_tail_alone(factor):
+    scaled = psr.scale_tail(REFBUF_CELLS, factor)
+    found = multipliers(scaled)
+    # the PBIAS and NADP tails into TAIL, whatever their case, and an m that was there is multiplied
+    assert found["XMT"] == factor
+    assert found["XMA"] == 2 * factor
+    # the switched share, the pair and the dummy on TAIL are left alone
+    assert found["XMTH"] == 1 and found["XM1"] == 1 and found["X14"] == 1
+    # another cell's device into a node of the same name is left alone
+    assert "XT1 TAIL PBIAS VIN VIN sg13_lv_pmos w=16u l=2u" in scaled
+
+
+def test_tail_scaling_fails_without_a_tail():
+    with pytest.raises(psr.ModelError):
+        psr.scale_tail(REFBUF_CELLS.replace("VIN VIN sg13_lv_pmos w=10u", "VDD VIN sg13_lv_pmos w=10u"), 2.0)
+
+
+def test_required_injection_cancels_the_native_path():
+    native = single_pole(1e6, 0.1, 2e6)
+    loop = 2.5 * complex(math.cos(0.6), -math.sin(0.6))
+    needed = psr.required({"native": native}, {"reference": loop})
+    assert abs(psr.rejection(native, needed, loop)) < 1e-12
+    assert psr.db(needed) == pytest.approx(psr.db(native) - 20 * math.log10(2.5), abs=1e-9)
+
+
+def test_built_against_required_as_gain_and_phase():
+    native = 0.1j
+    loop = 3.0 + 0j
+    needed = -native / loop
+    # an injection 2 dB too large and 10 degrees late
+    built = needed * 10 ** (2 / 20) * complex(math.cos(math.radians(-10)), math.sin(math.radians(-10)))
+    quiet = {"native": native, "vbuf": 0.001 + 0j}
+    closed = {"psr": native + built * loop, "vbuf": quiet["vbuf"] + built}
+    found = psr.injection_figures(closed, quiet, {"reference": loop}, "_half_tail")
+    assert found["built_over_required_half_tail_db"] == pytest.approx(2.0, abs=1e-9)
+    assert found["built_over_required_half_tail_deg"] == pytest.approx(-10.0, abs=1e-9)
+    assert found["injection_half_tail_1mhz_db"] == pytest.approx(psr.db(built), abs=1e-9)
+
+
+def test_required_fails_on_a_dead_loop():
+    with pytest.raises(psr.ModelError):
+        psr.required({"native": 0.1j}, {"reference": 0j})
