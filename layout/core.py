@@ -242,6 +242,25 @@ def around(devices, outer, inner):
     return a[:len(a) // 2] + b + a[len(a) // 2:]
 
 
+def mirrored(devices, names, dummy):
+    """Fingers of several devices in one row that is mirror-symmetric about its middle, so all share one centroid.
+
+    Each device's half of its fingers is spread evenly over the left half of the row, and the right half repeats
+    it in reverse. One finger tied to dummy ends the row on each side.
+    """
+    half = []
+    for order, name in enumerate(names):
+        row = fingers(devices, name)
+        if len(row) % 2:
+            raise ValueError(f"{name} needs an even finger count for a mirrored row")
+        count = len(row) // 2
+        half += [((step + 0.5) / count, order, row[0]) for step in range(count)]
+    half = [finger for _, _, finger in sorted(half, key=lambda entry: entry[:2])]
+    model, _, _, _, params = half[0]
+    end = (model, dummy, dummy, dummy, params)
+    return [end] + half + half[::-1] + [end]
+
+
 def long_nmos_row(sketch, row, x, top):
     """NMOS fingers turned a quarter, channel length upright, active tops at top.
 
@@ -363,32 +382,34 @@ def draw_bias_gen():
     sketch = Sketch("bias_gen")
 
     nmos_devices = ["XNPB", "XNBR", "XNREF", "XNOK", "XNSTB", "XNBA", "XCDC", "XNPC", "XNNC", "XNBC",
-                "XNOKC", "XNST", "XNINV", "XNOFF"]
-    pmos_devices = ["XPPB", "XPNB", "XPBA", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF"]
-    track_nets = ["NCSRC", "STMID", "OKMID", "NPMID", "NBMID", "CASCODE_GATE", "IBIAS", "NBIAS",
-                  "VSS", "CASCODE_DRIVE", "NOT_OK", "BIAS_OK", "OKB", "NCAS", "VBR", "PCAS",
+                    "XNOKC", "XNST", "XNINV", "XNOFF", "XAI", "XAO", "XAD", "XAM"]
+    pmos_devices = ["XPPB", "XPNB", "XPBA", "XAS", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF", "XAP"]
+    track_nets = ["ISENSE", "NCSRC", "STMID", "OKMID", "NPMID", "NBMID", "CASCODE_GATE", "IBIAS", "NBIAS",
+                  "VSS", "ADAPT", "NADP", "CASCODE_DRIVE", "NOT_OK", "BIAS_OK", "OKB", "NCAS", "VBR", "PCAS",
                   "PBIAS", "NCMID", "PMID"]
     ports = ["IBIAS", "NBIAS", "PBIAS", "NCAS", "PCAS", "VBR", "BIAS_OK", "CASCODE_DRIVE",
-             "CASCODE_GATE"]
+             "CASCODE_GATE", "ISENSE", "NADP"]
+    nmos_fingers = [finger for name in nmos_devices for finger in fingers(devices, name)]
+    pmos_fingers = [finger for name in pmos_devices for finger in fingers(devices, name)]
 
     # vertical plan, from the ring up
     low_units, high_units = 25, 20
     bank_low = RING + 1.6
     low_top = bank_low + um(devices["XRNC"][2]["l"]) / low_units + 0.43
-    tallest = max(um(devices[name][2]["w"]) for name in nmos_devices)
+    tallest = max(um(finger[4]["w"]) for finger in nmos_fingers)
     channel = max(low_top, RING + 1.2 + tallest + 0.4) + 0.7
     nmos_top = channel - 1.1
     for index, net in enumerate(track_nets):
         sketch.tracks[net] = channel + index * TRACK_PITCH
     channel_top = channel + (len(track_nets) - 1) * TRACK_PITCH
     pmos_base = channel_top + 1.1
-    pmos_top = pmos_base + max(um(devices[name][2]["w"]) for name in pmos_devices)
+    pmos_top = pmos_base + max(um(finger[4]["w"]) for finger in pmos_fingers)
     vin_rail = pmos_top + 0.9
     well_top = vin_rail + 0.5
     bank_high = channel_top + 1.0
 
     # NMOS row, the NBIAS diode between its copies
-    x = nmos_row(sketch, [fingers(devices, name, 1)[0] for name in nmos_devices], RING + 1.6, nmos_top)
+    x = nmos_row(sketch, nmos_fingers, RING + 1.6, nmos_top)
 
     # IBIAS resistor, turned so both ends face the channel
     model, (first, second, _), params = devices["XRREF"]
@@ -401,8 +422,7 @@ def draw_bias_gen():
 
     # PMOS row
     pmos_left = RING + 1.6
-    pmos_right = pmos_row(sketch, [fingers(devices, name, 1)[0] for name in pmos_devices], pmos_left,
-                          pmos_base, "VIN", vin_rail)
+    pmos_right = pmos_row(sketch, pmos_fingers, pmos_left, pmos_base, "VIN", vin_rail)
 
     # VIN rail on an n-well tie strip
     well_left = pmos_left - 0.8
@@ -440,14 +460,15 @@ def draw_refbuf():
     devices = read_netlist("refbuf")
     sketch = Sketch("refbuf")
 
-    track_nets = ["VSS", "VNS", "N1", "N2", "INJ", "VNC", "VBUF", "VPC", "P2", "P1", "FB", "VREF", "TAIL",
-                  "PBIAS"]
-    ports = ["VREF", "INJ", "VBUF", "FB", "PBIAS"]
+    track_nets = ["VSS", "VNS", "N1", "N2", "INJ", "VNC", "VBUF", "VPC", "P2", "P1", "FB", "VREF", "RANGE_HIGH",
+                  "RANGE_LOW", "TAIL_HIGH", "TAIL", "NADP", "PBIAS", "VIN"]
+    ports = ["VREF", "INJ", "VBUF", "FB", "PBIAS", "NADP", "RANGE_HIGH"]
 
     # rows, the pair and the mirror common-centroid, the cascodes side by side
     nmos_fingers = (common_centroid(devices, "XMN3", "XMN4", "VSS") + fingers(devices, "XMN5")
-                    + fingers(devices, "XMN6") + fingers(devices, "XMB1"))
-    supply_fingers = fingers(devices, "XMT") + fingers(devices, "XMB0")
+                    + fingers(devices, "XMN6") + fingers(devices, "XMB1") + fingers(devices, "XRI"))
+    supply_fingers = (mirrored(devices, ["XMT", "XMTH", "XMA", "XMAH"], "VIN") + fingers(devices, "XTS")
+                      + fingers(devices, "XRP") + fingers(devices, "XMB0"))
     tail_fingers = (common_centroid(devices, "XM1", "XM2", "TAIL") + fingers(devices, "XMC1")
                     + fingers(devices, "XMC2"))
 
@@ -468,19 +489,20 @@ def draw_refbuf():
     rail = pmos_top + 0.9
     height = rail + 0.5 + 0.8 + RING
 
-    nmos_right = nmos_row(sketch, nmos_fingers, RING + 1.6, nmos_top)
+    nmos_right = mixed_nmos_row(sketch, nmos_fingers, RING + 1.6, nmos_top)
 
-    # PMOS row in two wells: XMT and XMB0 on VIN, the pair and its cascodes on TAIL
+    # PMOS row in two wells: the tail row, the range switch and XMB0 on VIN, the pair and its cascodes on TAIL
     supply_left = RING + 1.6
-    supply_right = pmos_row(sketch, supply_fingers, supply_left, pmos_base, "VIN", rail)
+    supply_right = mixed_pmos_row(sketch, supply_fingers, supply_left, pmos_base, "VIN", rail)
     tail_left = supply_right + WELL_SPACE + 0.8
     tail_right = pmos_row(sketch, tail_fingers, tail_left, pmos_base, "TAIL", rail)
     for left, right in ((supply_left, supply_right), (tail_left, tail_right)):
         well(sketch, left - 0.8, right, pmos_base - 0.6, rail)
         sketch.box("psd", left - 0.18, pmos_base - 0.3, right - GAP + 0.18, pmos_top + 0.3)
     sketch.label("m1", "VIN", supply_left - 0.4, rail - 0.3, supply_left + 0.6, rail + 0.3)
-    sketch.stack(tail_left - 0.2, rail)
-    sketch.drop(tail_left - 0.2, rail, "TAIL")
+    for left, net in ((supply_left, "VIN"), (tail_left, "TAIL")):
+        sketch.stack(left - 0.2, rail)
+        sketch.drop(left - 0.2, rail, net)
 
     # XRB1 then XRB2, right of the NMOS row
     bank_x = nmos_right + 1.0

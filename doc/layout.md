@@ -11,7 +11,7 @@ Every block uses the same plan, so the script stays short and the next blocks ca
 - The NMOS devices sit in one row above the bottom of a VSS substrate-tie ring and the PMOS devices in one row under a VIN n-well tie strip. Both rows face a channel of horizontal Metal2 tracks, one track per net, in the order the block function lists them.
 - Each gate gets a poly head and a contact on the channel side. NMOS terminals rise to their track on Metal1. PMOS terminals stack Via1 and Via2 on the spot and drop to their track on Metal3, so stubs from the two rows never meet whatever the track order.
 - Sources on VSS or VIN run straight out to the ring or the tie strip on Metal1.
-- Devices that must match sit side by side in the same orientation, source on the left. In bias_gen these are the NBIAS diode XNREF between XNPB, XNBR, XNOK and XNSTB, and the PBIAS sources XPPB, XPNB and XPBA.
+- Devices that must match sit side by side in the same orientation, source on the left. In bias_gen these are the NBIAS diode XNREF between XNPB, XNBR, XNOK and XNSTB, the PBIAS sources XPPB, XPNB, XPBA and XAS, and the adaptive mirrors XAI beside XAO and XAD beside XAM.
 - Long rppd resistors are split into straight units at a 0.8 um pitch, joined end to end in Metal1. At that pitch the units' pSD, SalBlock and EXTBlock merge, which avoids the pSD and SalBlock spacing rules. LVS adds the series units back to one length.
 - The netlist gives the nets and sizes, and the script only places and wires. A changed size in `netlist/` moves the layout with it.
 
@@ -38,13 +38,16 @@ Two differences remain that neither comparison sees. gdstk writes a presentation
 
 | Item | Value |
 |---|---|
-| Size | 67.76 x 26.78 um (1815 um2) |
+| Size | 84.16 x 28.04 um (2360 um2) |
 | Resistors | XRPC as 20 units of 5.6 um above the channel, XRNC as 25 units of 6.24 um below it, XRREF turned at the end of the NMOS row |
-| Ports | VIN and VSS on Metal1, the other nine on Metal2 tracks at the left edge |
+| Adaptive bias | XAI (two fingers), XAO, XAD and XAM at the end of the NMOS row, XAS after the other PBIAS sources and the NADP diode XAP (two fingers) at the end of the PMOS row |
+| Ports | VIN and VSS on Metal1, the other eleven (ISENSE and NADP among them) on Metal2 tracks at the left edge |
+
+The adaptive devices are drawn with the finger counts of the netlist. ISENSE and the internal ADAPT net get tracks of their own, ISENSE at the bottom of the channel next to the NMOS row, and ADAPT and NADP just above VSS.
 
 Every extra rppd unit adds the model's two end resistances of about 70 Ohm each at w = 0.5 um. The 25 units of XRNC are about 3.4 kOhm above the 80 kOhm one-piece resistor, so the sink under NCAS gets about 9 mV more headroom than in the schematic, and PCAS moves by about 6 mV (bias_dc at tt, layout against schematic). Fewer and longer units would cut this at the cost of a taller cell.
 
-In the cell as drawn, the tracks of PCAS and PBIAS run next to each other (9.4 fF between them), and VBR carries 14 fF in all, which moves the VBR tracking corner from 8.90 to 8.76 MHz at tt (bias_dc).
+Before the adaptive bias was added, the tracks of PCAS and PBIAS ran next to each other (9.4 fF between them), and VBR carried 14 fF in all, which moved the VBR tracking corner from 8.90 to 8.76 MHz at tt (bias_dc).
 
 ## ripple_amp
 
@@ -77,14 +80,24 @@ PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` 
 
 | Item | Value |
 |---|---|
-| Size | 72.54 x 28.69 um (2081 um2) |
+| Size | 174.96 x 30.79 um (5387 um2) |
 | Matching | the pair XM1/XM2 and the mirror XMN3/XMN4 as ABBA ABBA with one dummy finger at each end, tied to TAIL and VSS |
-| Wells | one n-well on VIN for XMT and XMB0, one on TAIL for the pair and its cascodes, so VIN stays off the signal wells |
+| Tail | XMT, XMTH, XMA and XMAH as 32 fingers of 1u/2u in one row, mirror-symmetric about its middle, with a dummy on VIN at each end |
+| Range switch | XRI in the NMOS row, XTS and XRP after the tail row in the VIN well |
+| Wells | one n-well on VIN for the tail row, the range switch and XMB0, one on TAIL for the pair and its cascodes, so VIN stays off the signal wells |
 | Resistors | XRB1 and XRB2 as an even number of rppd units each, so both ends and the VPC joint sit at the top of the bank |
 | Output capacitor | XCL on the right side of the ring, its top plate reached from the VBUF track through a Metal2 to TopMetal1 stack |
-| Ports | VIN and VSS on Metal1, VREF, INJ, VBUF, FB and PBIAS on Metal2 tracks at the left edge |
+| Ports | VIN and VSS on Metal1, VREF, INJ, VBUF, FB, PBIAS, NADP and RANGE_HIGH on Metal2 tracks at the left edge |
 
-The drawn refbuf keeps the buffer's margin: buffer_pm reads 54.4, 57.3 and 52.9 degrees at tt, ss_hot and ff_cold on the extracted netlist (`signoff run signoff/core.toml`, 2026-12-24), against 55.0, 57.9 and 53.5 on the schematic.
+In the left half of the tail row each device's fingers are spread evenly over the half, and the right half repeats it in reverse, so the four devices share one centroid at the middle of the row:
+
+```
+D T A Th Ah T A T Th A Ah T A Th Ah T A | A T Ah Th A T Ah A Th T A T Ah Th A T D
+```
+
+T and A are single fingers of XMT and XMA, Th and Ah of XMTH and XMAH, and D the VIN dummies. The dummy gates reach VIN through a track of their own, which the VIN strip feeds at the left end of the well. At 3.28 um a finger the row sets the width of the cell, so the NMOS row, the resistor bank and XCL keep their places under its left part and at the right end.
+
+The drawing with the single tail device XMT kept the buffer's margin: buffer_pm read 54.4, 57.3 and 52.9 degrees at tt, ss_hot and ff_cold on the extracted netlist (`signoff run signoff/core.toml`, 2026-12-24), against 55.0, 57.9 and 53.5 on the schematic. The present drawing passes DRC and LVS, but its extracted figures (pex and the spec rows of `signoff/core.toml`) have not been run.
 
 ## error_amp
 
