@@ -385,7 +385,7 @@ def draw_bias_gen():
                     "XNOKC", "XNST", "XNINV", "XNOFF", "XAI", "XAO", "XAD", "XAM"]
     pmos_devices = ["XPPB", "XPNB", "XPBA", "XAS", "XPPC", "XPNC", "XPBR", "XPOK", "XPINV", "XPOFF", "XAP"]
     track_nets = ["ISENSE", "NCSRC", "STMID", "OKMID", "NPMID", "NBMID", "CASCODE_GATE", "IBIAS", "NBIAS",
-                  "VSS", "ADAPT", "NADP", "CASCODE_DRIVE", "NOT_OK", "BIAS_OK", "OKB", "NCAS", "VBR", "PCAS",
+                  "VSS", "ADAPT", "ADAPT_SLOW", "NADP", "CASCODE_DRIVE", "NOT_OK", "BIAS_OK", "OKB", "NCAS", "VBR", "PCAS",
                   "PBIAS", "NCMID", "PMID"]
     ports = ["IBIAS", "NBIAS", "PBIAS", "NCAS", "PCAS", "VBR", "BIAS_OK", "CASCODE_DRIVE",
              "CASCODE_GATE", "ISENSE", "NADP"]
@@ -445,11 +445,34 @@ def draw_bias_gen():
     bank_right = bank_x + max(low_units, high_units) * RES_PITCH
     high_top = bank_high + 0.61 + um(params["l"]) / high_units + 0.43
 
+    # the sense filter: XAR's rhigh units as long as XRNC's, both ends up to the channel, beside the banks
+    model, (start, end, _), params = devices["XAR"]
+    filter_units = 2 * math.ceil(um(params["l"]) / (2 * (low_top - bank_low - 0.43)))
+    filter_x = bank_right + 0.8
+    pads = resistor_bank(sketch, params, filter_units, filter_x, bank_low, True, pcell="rhigh")
+    for pad, net in zip(pads, (start, end)):
+        sketch.rise((pad[0] + pad[1]) / 2, pad[4], net)
+    filter_right = filter_x + filter_units * RES_PITCH
+
+    # XAF over the filter bank, its top plate on ADAPT_SLOW and its bottom plate on the ring's VSS
+    model, (net, _), params = devices["XAF"]
+    side = um(params["w"]) + 1.2
+    via_x = filter_right + 1.0
+    plate_x = via_x - 0.82 - 0.6 - side
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, plate_x, 0, anchor="m5")
+    top_plate, bottom_plate = layer_box("tm1"), layer_box("m5")
+    track = sketch.tracks[net]
+    plate_via(sketch, "Metal2", "TopMetal1", via_x, track, 2, 2)
+    sketch.taps[net].append(via_x)
+    sketch.box("tm1", top_plate.right - 1.0, track - 0.82, via_x + 0.82, track + 0.82)
+    for step in range(4):
+        plate_via(sketch, "Metal1", "Metal5", snap(plate_x + 3 + step * (side - 6) / 3), RING / 2, 3, 1)
+
     close_channel(sketch, ports)
 
     # substrate ring
-    width = bank_right + 1.2
-    height = max(well_top, high_top + 0.61) + 0.8 + RING
+    width = via_x + 0.82 + 1.2
+    height = max(well_top, high_top + 0.61, bottom_plate.top + 0.3) + 0.8 + RING
     ring(sketch, 0, 0, width, height)
     sketch.label("m1", "VSS", RING + 0.5, 0, RING + 1.5, RING)
 
