@@ -41,7 +41,7 @@ Two differences remain that neither comparison sees. gdstk writes a presentation
 | Size | 126.78 x 30.90 um (3917 um2) |
 | Resistors | XRPC as 20 units of 5.6 um above the channel, XRNC as 25 units of 6.24 um below it, XRREF turned at the end of the NMOS row |
 | Adaptive bias | XAI (two fingers), XAO, XAD and XAM at the end of the NMOS row, XAS after the other PBIAS sources and the NADP diode XAP (two fingers) at the end of the PMOS row |
-| Sense filter | XAR (rhigh, 300 um) as 48 units of 6.25 um right of the banks, both ends up to the channel; XAF (MIM, 28 x 28 um) over it, its top plate on the ADAPT_SLOW track and its bottom plate on the ring through four Metal1 to Metal5 stacks |
+| Sense filter | XAR (rhigh, 300 um) as 50 units of 6 um right of the banks, both ends up to the channel; XAF (MIM, 28 x 28 um) over it, its top plate on the ADAPT_SLOW track and its bottom plate on the ring through four Metal1 to Metal5 stacks |
 | Ports | VIN and VSS on Metal1, the other eleven (ISENSE and NADP among them) on Metal2 tracks at the left edge |
 
 The adaptive devices are drawn with the finger counts of the netlist. ISENSE and the internal ADAPT and ADAPT_SLOW nets get tracks of their own, ISENSE at the bottom of the channel next to the NMOS row, and ADAPT, ADAPT_SLOW and NADP just above VSS. The filter makes the cell 42.6 um wider; the MIM sits over the rhigh units, where Metal5 and TopMetal1 are free.
