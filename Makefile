@@ -70,9 +70,14 @@ crossings:
 SHEET := build/datasheet
 SHEET_SIM := signoff sim $(CONFIG) --samples 0 -j 3
 FIVE := --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+# PSR over load, with the adaptive bias (psr_curve) and with the buffer tail's floor alone (psr_floor)
+LOADS_HIGH := 5e-5,2e-4,5e-4,1e-3,2e-3,5e-3
+LOADS_LOW := 5e-5,2e-4,5e-4,1e-3
 datasheet: layout
-	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=1 --at iload=5e-5,5e-4,1e-3,2e-3,5e-3 --out $(SHEET)/psr_high
-	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=0 --at iload=5e-5,5e-4,1e-3 --out $(SHEET)/psr_low
+	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=1 --at iload=$(LOADS_HIGH) --out $(SHEET)/psr_high
+	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=0 --at iload=$(LOADS_LOW) --out $(SHEET)/psr_low
+	$(SHEET_SIM) $(FIVE) psr_floor --at vdd=1.2 --at range_high=1 --at iload=$(LOADS_HIGH) --out $(SHEET)/psr_floor_high
+	$(SHEET_SIM) $(FIVE) psr_floor --at vdd=1.2 --at range_high=0 --at iload=$(LOADS_LOW) --out $(SHEET)/psr_floor_low
 	$(SHEET_SIM) psr_quiet_curve --corner tt,ss_hot --at vdd=1.2 --out $(SHEET)/psr_quiet
 	$(SHEET_SIM) $(FIVE) load_regulation --at range_high=0,1 --out $(SHEET)/regulation
 	$(SHEET_SIM) $(FIVE) line_regulation line_step load_step_edges --out $(SHEET)/transient

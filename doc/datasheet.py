@@ -330,8 +330,24 @@ LOOP_ROWS = [
     ["low", "1 mA", "200 pF", "54.3 (ff_hot)", "57.7 (ff_hot)"],
 ]
 
-LOADS_HIGH = [5e-5, 5e-4, 1e-3, 2e-3, 5e-3]
-LOADS_LOW = [5e-5, 5e-4, 1e-3]
+LOADS_HIGH = [5e-5, 2e-4, 5e-4, 1e-3, 2e-3, 5e-3]
+LOADS_LOW = [5e-5, 2e-4, 5e-4, 1e-3]
+
+# PSR at 1 MHz over load in each range: range, loads, folder of the adaptive runs (psr_curve), folder of the runs
+# with the buffer tail at its floor alone (psr_floor, the ISENSE port pair fed 100 uA, a bench only)
+PSR_LOAD = [
+    ("high", LOADS_HIGH, "psr_high", "psr_floor_high"),
+    ("low", LOADS_LOW, "psr_low", "psr_floor_low"),
+]
+PSR_KINDS = [("adaptive", "psr_curve"), ("floor", "psr_floor")]
+KIND_WORDS = {"adaptive": "adaptive bias", "floor": "floor alone"}
+
+# PSR against frequency: label, folder, load, colour
+FREQUENCY_CASES = [
+    ("50 uA, high range", "psr_high", 5e-5, "tab:green"),
+    ("1 mA, low range", "psr_low", 1e-3, "tab:orange"),
+    ("5 mA, high range", "psr_high", 5e-3, "tab:blue"),
+]
 
 INTRO = """\
 rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V from a noisy 1.08 to 1.32 V rail for a \
@@ -526,6 +542,75 @@ def load_table(sources):
     return rows, source_of(high + low)
 
 
+def worst_over_load(runs, loads, figure="psr_1mhz_db"):
+    """(load, summary over the runs at that load) for each load; the summary is None where no run printed the figure."""
+    return [(load, summarize_figure(matching(runs, iload=load), figure)[0]) for load in loads]
+
+
+def read_psr_load(sources):
+    """{(range, kind): [(load, summary)]} for the adaptive bias and the floor alone, with the runs read."""
+    found = {}
+    runs = []
+    for name, loads, adaptive, floor in PSR_LOAD:
+        for (kind, bench), folder in zip(PSR_KINDS, (adaptive, floor)):
+            chosen = read_runs(sources.datasheet / folder, bench)
+            runs += chosen
+            found[(name, kind)] = worst_over_load(chosen, loads)
+    return found, runs
+
+
+def worst_cell(summary):
+    if summary is None:
+        return MISSING
+    return f"{number(summary.greatest)} ({corner_note(summary.greatest_where)})"
+
+
+def psr_load_rows(found):
+    """One row a load: worst over the corners, adaptive and floor alone, in each range."""
+    rows = []
+    for load in sorted({load for points in found.values() for load, _ in points}):
+        line = [load_text(load)]
+        for name, _, _, _ in PSR_LOAD:
+            for kind, _ in PSR_KINDS:
+                summary = dict(found.get((name, kind), [])).get(load, "outside")
+                line.append("outside the range" if summary == "outside" else worst_cell(summary))
+        rows.append(line)
+    return rows
+
+
+def psr_load_sentences(found, limit=-30):
+    """Where the adaptive bias gains most on the floor alone in each range, each load above the limit, the worst point."""
+    sentences = []
+    for name, loads, _, _ in PSR_LOAD:
+        adaptive = dict(found.get((name, "adaptive"), []))
+        floor = dict(found.get((name, "floor"), []))
+        gains = [(floor[load].greatest - adaptive[load].greatest, load) for load in loads
+                 if adaptive.get(load) is not None and floor.get(load) is not None]
+        if gains:
+            gain, load = max(gains)
+            least, least_load = min(gains)
+            if least < 0:
+                end = f"the floor alone is {number(-least, 2)} dB better at {load_text(least_load)}"
+            else:
+                end = f"it gains least at {load_text(least_load)} ({number(least, 2)} dB)"
+            sentences.append(f"In the {name} range the adaptive bias gains most on the floor alone at "
+                             f"{load_text(load)} ({number(gain, 2)} dB, worst corner against worst corner), and {end}.")
+        above = [f"{load_text(load)} ({number(summary.greatest)} dB at {corner_note(summary.greatest_where)})"
+                 for load in loads if (summary := adaptive.get(load)) is not None and summary.greatest > limit]
+        if above:
+            sentences.append(f"With the adaptive bias, PSR at 1 MHz is above {limit} dB in the {name} range at "
+                             + ", ".join(above) + ".")
+    worst = [(summary.greatest, name, load, summary.greatest_where) for name, _, _, _ in PSR_LOAD
+             for load, summary in found.get((name, "adaptive"), []) if summary is not None]
+    if worst:
+        value, name, load, where = max(worst)
+        side = "inside" if value <= limit else "outside"
+        sentences.append(f"The worst point with the adaptive bias is {number(value)} dB, at {load_text(load)} in the "
+                         f"{name} range at {corner_note(where)}, {number(abs(value - limit), 2)} dB {side} the "
+                         f"{limit} dB of our own rows.")
+    return sentences
+
+
 def core_areas(sources):
     report = Path(sources.core) / "report.json"
     if not report.is_file():
@@ -702,6 +787,70 @@ def plot_psr(sources, out, plt):
     save(figure, out / "psr.png")
 
 
+def plot_psr_load(sources, out, plt):
+    """PSR at 1 MHz against load in both ranges, adaptive (solid) and floor alone (dashed), worst corner and tt thin."""
+    found, _ = read_psr_load(sources)
+    figure, axes = small_figure(plt, 3.0)
+    for (name, _, _, _), colour in zip(PSR_LOAD, ("tab:blue", "tab:orange")):
+        for (kind, bench), style in zip(PSR_KINDS, ("-", "--")):
+            points = [(load, summary) for load, summary in found[(name, kind)] if summary is not None]
+            if not points:
+                raise DatasheetError(f"no {bench} run printed psr_1mhz_db in the {name} range")
+            axes.semilogx([load * 1e3 for load, _ in points], [summary.greatest for _, summary in points],
+                          color=colour, linestyle=style, marker="o", markersize=3,
+                          label=f"{name} range, {KIND_WORDS[kind]}")
+            typical = [(load, summary.typical) for load, summary in points if summary.typical is not None]
+            axes.semilogx([load * 1e3 for load, _ in typical], [value for _, value in typical],
+                          color=colour, linestyle=style, linewidth=0.6)
+    axes.axhline(-30, color="black", linewidth=1.2)
+    ticks = sorted({load * 1e3 for _, loads, _, _ in PSR_LOAD for load in loads})
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.minorticks_off()
+    bottom, top = axes.get_ylim()
+    axes.set_ylim(bottom, top + 0.45 * (top - bottom))
+    axes.set_xlabel("load (mA)")
+    axes.set_ylabel("PSR at 1 MHz (dB)")
+    counts = {summary.count for points in found.values() for _, summary in points if summary is not None}
+    corners = "the five corners" if counts == {len(CORNERS)} else "the corners run"
+    axes.set_title(f"worst of {corners} at each load; thin: tt", fontsize=8)
+    axes.legend(fontsize=7, ncol=2, loc="upper center")
+    save(figure, out / "psr_load.png")
+
+
+def envelope(curves):
+    """Frequency and the worst (greatest) PSR at each frequency over curves taken on one frequency grid."""
+    if not curves:
+        raise DatasheetError("no curve to take the worst of")
+    frequency = curves[0]["frequency"]
+    for curve in curves[1:]:
+        if len(curve["frequency"]) != len(frequency) or any(
+                abs(a - b) > 1e-6 * abs(a) for a, b in zip(curve["frequency"], frequency)):
+            raise DatasheetError("the curves are not on one frequency grid")
+    return frequency, [max(values) for values in zip(*(curve["psr_db"] for curve in curves))]
+
+
+def plot_psr_frequency(sources, out, plt):
+    """PSR against frequency at 50 uA and 5 mA in the high range and 1 mA in the low range, worst corner and tt thin."""
+    figure, axes = small_figure(plt, 3.0)
+    for label, folder, load, colour in FREQUENCY_CASES:
+        runs = [run for run in matching(read_runs(sources.datasheet / folder, "psr_curve"), iload=load)
+                if (run.folder / "psr_curve.txt").is_file()]
+        if not runs:
+            raise DatasheetError(f"no psr_curve.txt at {load_text(load)} in {relative(sources.datasheet / folder)}")
+        curves = {run.corner: read_columns(run.folder / "psr_curve.txt") for run in runs}
+        frequency, worst = envelope(list(curves.values()))
+        axes.semilogx(frequency, worst, color=colour, label=label if len(curves) == len(CORNERS)
+                      else f"{label}, {len(curves)} corners only")
+        if "tt" in curves:
+            axes.semilogx(curves["tt"]["frequency"], curves["tt"]["psr_db"], color=colour, linewidth=0.6)
+    axes.plot([0.7e6, 1.4e6], [-30, -30], color="black", linewidth=2)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSR (dB)")
+    axes.set_title("adaptive bias, worst of the five corners at each frequency; thin: tt", fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, out / "psr_frequency.png")
+
+
 def plot_loop(sources, out, plt):
     import numpy as np
 
@@ -757,13 +906,27 @@ def plot_transient(sources, out, plt):
     save(figure, out / "startup.png")
 
 
-def plots(sources, out):
+def pyplot():
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    return plt
+
+
+def psr_plots(sources, out):
+    """The two PSR plots over load and frequency, from the make datasheet runs alone."""
+    plt = pyplot()
+    plot_psr_load(sources, out, plt)
+    plot_psr_frequency(sources, out, plt)
+
+
+def plots(sources, out):
+    plt = pyplot()
     plot_psr(sources, out, plt)
+    plot_psr_load(sources, out, plt)
+    plot_psr_frequency(sources, out, plt)
     result = plot_loop(sources, out, plt)
     plot_transient(sources, out, plt)
     return result
@@ -776,6 +939,7 @@ def write(sources, out, with_plots=True):
     rows = spec_rows(sources, values)
     further, found = further_rows(sources, values)
     loads, load_source = load_table(sources)
+    over_load, over_load_runs = read_psr_load(sources)
     loop_case = plots(sources, out) if with_plots else None
     quiet = found.get("PSR at 10 MHz, injection held quiet")
     quiet_note = ""
@@ -831,7 +995,21 @@ def write(sources, out, with_plots=True):
         "",
         table(["Load", "High min", "High typ", "High max", "Low min", "Low typ", "Low max"], loads),
         "",
+        "### PSR at 1 MHz over load, adaptive bias and floor alone",
+        "",
+        f"Benches `psr_curve` (the adaptive buffer bias as built) and `psr_floor` (the ISENSE port pair of "
+        "rapsrc_open opened: the sense slice drains into a copy of bias_gen's input diode, and bias_gen's ISENSE "
+        "input is fed 100 uA from a PMOS mirror on VIN, which takes NADP to nothing, so the refbuf tail is its fixed "
+        "part alone; a bench, not a mode of the product) at VIN 1.2 V and 200 pF, at the five corners, from "
+        f"{source_of(over_load_runs)}, in the make datasheet runs in {relative(sources.datasheet)}. Each cell is "
+        "the worst value over the corners in dB, with its corner.",
+        "",
+        table(["Load", "High, adaptive", "High, floor alone", "Low, adaptive", "Low, floor alone"],
+              psr_load_rows(over_load)),
+        "",
     ]
+    for sentence in psr_load_sentences(over_load):
+        text += [sentence, ""]
 
     crossings = crossing_rows(sources)
     text += ["### Crossings of process, passives, supply and temperature", ""]
@@ -878,6 +1056,18 @@ def write(sources, out, with_plots=True):
             "",
             "![PSR against frequency](psr.png)",
             "",
+            "PSR at 1 MHz against load in both ranges (`psr_curve`, solid) and with the buffer tail at its floor alone "
+            "(`psr_floor`, dashed), 200 pF, VIN 1.2 V: the worst of the five corners at each load, tt thin. The black "
+            "line is the -30 dB of our own rows.",
+            "",
+            "![PSR at 1 MHz against load](psr_load.png)",
+            "",
+            "PSR against frequency with the adaptive bias (`psr_curve`) at 50 uA and 5 mA in the high range and at "
+            "1 mA in the low range, 200 pF, VIN 1.2 V: the worst of the five corners at each frequency, tt thin. The "
+            "black bar is the -30 dB limit at 1 MHz.",
+            "",
+            "![PSR against frequency over load](psr_frequency.png)",
+            "",
             f"Loop gain at ff_cold, 200 pF, high range, broken at GATE (`loop`), at the load with the least margin "
             f"({load_text(load_ma / 1e3)}, {margin:.1f} deg).",
             "",
@@ -909,11 +1099,16 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     parser.add_argument("--no-plots", action="store_true")
     parser.add_argument("--run", default="", help="which run made the sign-off folders, in words")
+    parser.add_argument("--psr-plots", action="store_true",
+                        help="draw only psr_load.png and psr_frequency.png, from the make datasheet runs alone")
     args = parser.parse_args(argv)
     sources = Sources([ROOT / folder for folder in args.signoff], ROOT / args.datasheet, ROOT / args.core,
                       ROOT / args.crossings, run=args.run)
     try:
-        write(sources, ROOT / args.out, not args.no_plots)
+        if args.psr_plots:
+            psr_plots(sources, ROOT / args.out)
+        else:
+            write(sources, ROOT / args.out, not args.no_plots)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

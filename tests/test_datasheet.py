@@ -108,3 +108,86 @@ def test_sample_spread_per_corner(tmp_path):
     assert summary.greatest_where.startswith("ss_cold") and summary.typical is None
     assert counts == [3]
     assert datasheet.sample_spread(values, "vout_mismatch", 5e-10) == (None, [])
+
+
+def make_run(tmp_path, folder, bench, corner, iload, range_high, psr_1mhz, curve=None):
+    run = tmp_path / folder / "spec" / bench / f"{corner}_iload_{iload}_range_high_{range_high}_vdd_1.2"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(f"psr_1mhz_db = {psr_1mhz}\n" if psr_1mhz is not None else "psr_1mhz_db = \n")
+    (run / "run.sp").write_text(f".param vdd=1.2\n.param iload={iload}\n.param range_high={range_high}\n")
+    if curve is not None:
+        name = "psr_curve.txt" if bench == "psr_curve" else "psr_floor.txt"
+        (run / name).write_text(" frequency psr_db\n" + "".join(f" {f:e} {v:e}\n" for f, v in curve))
+    return run
+
+
+def test_worst_over_load_takes_the_greatest_corner(tmp_path):
+    for corner, value in (("tt", -44.0), ("ss_hot", -33.5), ("ff_cold", -40.0)):
+        make_run(tmp_path, "psr_high", "psr_curve", corner, 5e-05, 1, value)
+    make_run(tmp_path, "psr_high", "psr_curve", "ss_hot", 0.005, 1, -35.0)
+    runs = datasheet.read_runs(tmp_path / "psr_high", "psr_curve")
+    (low, low_summary), (middle, middle_summary), (top, top_summary) = \
+        datasheet.worst_over_load(runs, [5e-5, 1e-3, 5e-3])
+    assert (low, middle, top) == (5e-5, 1e-3, 5e-3)
+    assert low_summary.greatest == -33.5 and low_summary.greatest_where.startswith("ss_hot")
+    assert low_summary.typical == -44.0 and low_summary.count == 3
+    assert middle_summary is None
+    assert top_summary.greatest == -35.0 and top_summary.typical is None
+
+
+def test_psr_load_table_adaptive_beside_floor(tmp_path):
+    make_run(tmp_path, "psr_high", "psr_curve", "ss_hot", 5e-05, 1, -36.0)
+    make_run(tmp_path, "psr_floor_high", "psr_floor", "ss_hot", 5e-05, 1, -29.0)
+    make_run(tmp_path, "psr_floor_high", "psr_floor", "tt", 0.005, 1, None)
+    make_run(tmp_path, "psr_low", "psr_curve", "ff_hot", 5e-05, 0, -31.0)
+    sources = datasheet.Sources([tmp_path], tmp_path, tmp_path / "core", tmp_path / "crossings")
+    found, runs = datasheet.read_psr_load(sources)
+    assert len(runs) == 4
+    rows = {row[0]: row[1:] for row in datasheet.psr_load_rows(found)}
+    assert list(rows) == [datasheet.load_text(load) for load in datasheet.LOADS_HIGH]
+    assert rows["50 uA"] == ["-36.0 (ss_hot)", "-29.0 (ss_hot)", "-31.0 (ff_hot)", datasheet.MISSING]
+    # a silent run is not measured, a load past the top of the low range is outside it
+    assert rows["5 mA"] == [datasheet.MISSING, datasheet.MISSING, "outside the range", "outside the range"]
+    sentences = datasheet.psr_load_sentences(found)
+    assert any("high range" in sentence and "50 uA (7.0 dB" in sentence for sentence in sentences)
+    assert sentences[-1].startswith("The worst point with the adaptive bias is -31.0 dB, at 50 uA in the low range "
+                                    "at ff_hot, 1.0 dB inside")
+    assert not any("above -30 dB" in sentence for sentence in sentences)
+    sentences = datasheet.psr_load_sentences(found, limit=-33)
+    assert any("above -33 dB in the low range at 50 uA (-31.0 dB at ff_hot)" in sentence for sentence in sentences)
+
+
+def test_envelope_is_the_worst_at_each_frequency():
+    first = {"frequency": [1e4, 1e6, 1e8], "psr_db": [-60.0, -40.0, -20.0]}
+    second = {"frequency": [1e4, 1e6, 1e8], "psr_db": [-65.0, -35.0, -25.0]}
+    frequency, worst = datasheet.envelope([first, second])
+    assert list(frequency) == [1e4, 1e6, 1e8] and worst == [-60.0, -35.0, -20.0]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.envelope([first, {"frequency": [1e4, 2e6, 1e8], "psr_db": [0.0] * 3}])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.envelope([])
+
+
+def test_psr_plots_from_the_datasheet_runs_alone(tmp_path):
+    pytest.importorskip("matplotlib")
+    curve = [(1e4, -60.0), (1e6, -40.0), (1e8, -20.0)]
+    for folder, bench, loads, range_high in (("psr_high", "psr_curve", datasheet.LOADS_HIGH, 1),
+                                             ("psr_low", "psr_curve", datasheet.LOADS_LOW, 0),
+                                             ("psr_floor_high", "psr_floor", datasheet.LOADS_HIGH, 1),
+                                             ("psr_floor_low", "psr_floor", datasheet.LOADS_LOW, 0)):
+        for load in loads:
+            for corner, shift in (("tt", 0.0), ("ss_hot", 5.0)):
+                make_run(tmp_path, folder, bench, corner, load, range_high, -40.0 + shift,
+                         [(f, v + shift) for f, v in curve])
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["--psr-plots", "--datasheet", str(tmp_path), "--out", str(out)]) == 0
+    assert (out / "psr_load.png").stat().st_size > 0 and (out / "psr_frequency.png").stat().st_size > 0
+    assert not (out / "datasheet.md").exists()
+
+
+def test_psr_plots_say_which_runs_are_missing(tmp_path):
+    pytest.importorskip("matplotlib")
+    out = tmp_path / "out"
+    out.mkdir()
+    assert datasheet.main(["--psr-plots", "--datasheet", str(tmp_path), "--out", str(out)]) == 1
