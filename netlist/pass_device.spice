@@ -46,11 +46,16 @@ XBM VOUT BLEED VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * One 1u finger beside segment 1 on GATE, 1/64 of a segment, so ISENSE follows the current of
 * each segment that is on, whatever the range: 15.6 uA at 1 mA a segment
 XSL SLICE GATE VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the cascode holds SLICE at VOUT: its gate sits one VSG of a like diode under VOUT, and four
-* times the diode's width puts the two at one current density near 2 uA of ISENSE
-XSC ISENSE VCAS SLICE VIN sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The cascode holds SLICE at VOUT: its gate sits one VSG of a like diode under VOUT. It is 16
+* times the diode's width and the diode carries about a fifteenth of ISENSE, so the two stay at one
+* current density from light load to the top of the range. With a fixed 1.2 uA in a diode of
+* a quarter of its width, SLICE rose 90 to 130 mV over VOUT at the top and ISENSE fell 35% short.
+XSC ISENSE VCAS SLICE VIN sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSD VCAS VCAS VOUT VIN sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5 uA from NBIAS
-XSB VCAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ISENSE is the gate of bias_gen's diode XAI (7.6u at L 2u), so this copies 1/15.2 of it
+XSB VCAS ISENSE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* About 0.1 uA from NBIAS sets VCAS while ISENSE is near zero (start-up, the off state), where
+* the copy alone would leave the diode on leakage
+XSF VCAS NBIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends pass_device
