@@ -50,7 +50,9 @@ foreach point $points
   let sense_ua = sense * 1e6
   let pass_ua = pass * 1e6
   let slice_mv = 1e3 * (v(xdut.xpass.slice) - v(xdut.vout_pass))
+  let over_load = 100 * (sense * ratio / iout - 1)
   echo "isense_error_$point = $&error"
+  echo "isense_over_load_$point = $&over_load"
   echo "isense_ua_$point = $&sense_ua"
   echo "pass_ua_$point = $&pass_ua"
   echo "slice_over_vout_mv_$point = $&slice_mv"

@@ -49,12 +49,12 @@ XSL SLICE GATE VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 * The cascode holds SLICE at VOUT: its gate sits one VSG of a like diode under VOUT. It is 16
 * times the diode's width and the diode carries about a fifteenth of ISENSE, so the two stay at one
 * current density from light load to the top of the range. With a fixed 1.2 uA in a diode of
-* a quarter of its width, SLICE rose 90 to 130 mV over VOUT at the top and ISENSE fell 35% short.
+* a quarter of its width, SLICE rose 90 to 135 mV over VOUT at the top and ISENSE fell up to 36% short.
 XSC ISENSE VCAS SLICE VIN sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSD VCAS VCAS VOUT VIN sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ISENSE is the gate of bias_gen's diode XAI (7.6u at L 2u), so this copies 1/15.2 of it
 XSB VCAS ISENSE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* About 0.1 uA from NBIAS sets VCAS while ISENSE is near zero (start-up, the off state), where
+* 0.1 to 0.2 uA from NBIAS sets VCAS while ISENSE is near zero (start-up, the off state), where
 * the copy alone would leave the diode on leakage
 XSF VCAS NBIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
