@@ -34,6 +34,7 @@ else
   set points = ( "50u" "100u" "200u" "500u" "700u" "1m" )
 end
 let worst = 0
+let valid = 1
 
 foreach point $points
   let iout = $point
@@ -46,6 +47,12 @@ foreach point $points
     let pass = pass + $drain
   end
   let sense = i(vsense)
+
+  * A failed operating point leaves the previous plot in place, and a renamed segment reads
+  * nothing. Either leaves the pass current under the load, so we then print no figure.
+  if pass < iout
+    let valid = 0
+  end
   let error = 100 * (sense * ratio / pass - 1)
   let sense_ua = sense * 1e6
   let pass_ua = pass * 1e6
@@ -64,6 +71,10 @@ foreach point $points
   end
 end
 
-echo "isense_error_pct = $&worst"
+if valid > 0.5
+  echo "isense_error_pct = $&worst"
+else
+  echo "isense: a load point did not read the pass device's current, no figure"
+end
 .endc
 .end
