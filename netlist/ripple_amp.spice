@@ -3,10 +3,12 @@
 
 * tracking capacitor
 * MIM like the gate damping capacitor that carries most of the native ripple, so the injection
-* and the native path move together between cap corners. 0.41 pF plus about 0.13 pF of the
-* transconductor gates against 34 uS of the generator's diode puts the corner near 10 MHz.
-* Sized with the high range's 8 pF of Cc, which lowers VOUT/VBUF more than the native path.
-XCBR VBR VSS cap_cmim w=16.5u l=16.5u
+* and the native path move together between cap corners. 0.46 pF plus about 0.13 pF of the
+* transconductor gates against 34 uS of the generator's diode puts the corner near 9 MHz.
+* Sized with the high range's 8 pF of Cc, which lowers VOUT/VBUF more than the native path,
+* then 1 um up on a side with the return capacitor below, which left the injection 1 to 1.5 dB
+* short of the required one at the hot corners (doc/model.md, Adaptive buffer bias).
+XCBR VBR VSS cap_cmim w=17.5u l=17.5u
 
 * ripple transconductor
 * Four L 0.5u devices in series, each 2.25u a finger like the VBR diode (2u/0.5u), so gm here
@@ -29,12 +31,14 @@ XREPC REP PCAS REP_CASC VIN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 * DC return
 * The replica's 0.6 uA comes back out of INJ four times over through an NMOS mirror, so the
 * transconductor's DC returns whole. Its corner is gm of the diode against the MOS capacitor,
-* about 6 uS and 2.9 pF, near 0.35 MHz, with no resistor: at 1 MHz the share of ripple that
-* the return lets through gives the injection the 20 degrees of lead it needs, and that lead
-* no longer moves with the resistor corner.
+* about 6 uS and 2.2 pF, near 0.45 MHz, with no resistor: at 1 MHz the share of ripple that
+* the return lets through gives the injection its lead, and that lead no longer moves with a
+* resistor corner. The capacitor came down from 14u to 12u a side for 4 to 5 degrees more lead,
+* which the hot corners lacked. At 11u the typical corner at 5 mA overshoots and the stretch
+* row at -40 dB is left with under 1 dB.
 * Long devices keep the diode's gm low and give 18 um2 a device for the offset at INJ.
 XRD REP REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XRCAP VSS REP VSS VSS sg13_lv_nmos w=14u l=14u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XRCAP VSS REP VSS VSS sg13_lv_nmos w=12u l=12u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XRET1 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XRET2 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XRET3 INJ REP VSS VSS sg13_lv_nmos w=1.5u l=12u as=0.51p ad=0.51p ps=3.68u pd=3.68u

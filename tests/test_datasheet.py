@@ -169,7 +169,6 @@ def test_envelope_is_the_worst_at_each_frequency():
 
 
 def test_psr_plots_from_the_datasheet_runs_alone(tmp_path):
-    pytest.importorskip("matplotlib")
     curve = [(1e4, -60.0), (1e6, -40.0), (1e8, -20.0)]
     for folder, bench, loads, range_high in (("psr_high", "psr_curve", datasheet.LOADS_HIGH, 1),
                                              ("psr_low", "psr_curve", datasheet.LOADS_LOW, 0),
@@ -187,7 +186,6 @@ def test_psr_plots_from_the_datasheet_runs_alone(tmp_path):
 
 
 def test_psr_plots_say_which_runs_are_missing(tmp_path):
-    pytest.importorskip("matplotlib")
     out = tmp_path / "out"
     out.mkdir()
     assert datasheet.main(["--psr-plots", "--datasheet", str(tmp_path), "--out", str(out)]) == 1

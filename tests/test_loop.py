@@ -94,7 +94,6 @@ def test_written_probe_round_trips(tmp_path):
     assert np.allclose(back, gain, rtol=1e-6)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for the probe run")
 def test_tian_probe_on_ngspice_matches_known_loop(tmp_path):
     shutil.copy("tests/cases/tian_rc_loop.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "tian_rc_loop.sp"], cwd=tmp_path, check=True, capture_output=True)
