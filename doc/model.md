@@ -63,6 +63,68 @@ From `signoff sim signoff/rapsrc.toml model` at the five corners, 5 mA, VIN 1.2 
 
 The closed-loop gain that the injection meets in the product agrees with H_ref within 0.003 dB and 0.04 degrees at every corner, so VBUF is the only way by which the injection reaches VOUT. The largest error is at tt, where the cancellation is 34 dB deep and the residual is only 2% of the native path. There a few hundredths of a dB in either path show up as 0.2 dB of PSR.
 
+## Adaptive buffer bias
+
+The injection reaches VBUF as the current at INJ over gm of the buffer pair, so the refbuf tail sets its size and moves its phase only a little. The bench takes `iload` and `range_high` (without `iload` it runs at the top of the range) and prints, beside the paths, what the injection would have to be and what the tail does to it:
+
+| Figure | Meaning |
+|---|---|
+| required_injection_1mhz_db, required_injection_deg | -H_native / H_ref, the injection that would leave no residual |
+| built_over_required_db, built_over_required_deg | H_inj over the required injection |
+| injection_half_tail_1mhz_db, built_over_required_half_tail_db (and _deg) | the same with refbuf's PMOS devices from VIN into TAIL (XMT and XMA) at half their multiplicity, in a copy of the netlist |
+| injection_twice_tail_1mhz_db, built_over_required_twice_tail_db (and _deg) | the same at twice |
+| psr_half_tail_transistor_1mhz_db, psr_twice_tail_transistor_1mhz_db | the product's PSR with each copy |
+
+XMTH and XMAH, the tail's share that RANGE_HIGH switches, drain into TAIL_HIGH and are not scaled. So in the high range the half and twice copies move 10 of the 16 fingers, and in the low range the whole tail that is on.
+
+The table below is the circuit as built, from `signoff sim signoff/rapsrc.toml model --corner tt,ss_hot,ff_hot --samples 0 --at vdd=1.2 --at range_high=1 --at iload=5e-5,1e-3,5e-3 --at cload=2e-10` and the same with `--at range_high=0 --at iload=5e-5,2e-4,1e-3`, on the extracted core at commit c1a193f.
+
+| Range | Corner | Load | Native | Required | Built | Built over required | Half tail | Twice tail | PSR, model | PSR, transistors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| high | tt | 50 uA | -24.0 dB | -33.4 dB, -77 deg | -33.6 dB, -75 deg | -0.2 dB, +2 deg | +1.8 dB, +1 deg | -2.9 dB, +3 deg | -51.9 dB | -51.8 dB |
+| high | tt | 1 mA | -23.8 dB | -32.0 dB, -78 deg | -32.0 dB, -76 deg | -0.0 dB, +3 deg | +2.1 dB, +2 deg | -2.7 dB, +3 deg | -50.9 dB | -50.8 dB |
+| high | tt | 5 mA | -22.1 dB | -30.1 dB, -80 deg | -30.1 dB, -76 deg | +0.0 dB, +4 deg | +2.2 dB, +3 deg | -2.7 dB, +4 deg | -45.8 dB | -45.7 dB |
+| high | ss_hot | 50 uA | -21.5 dB | -30.2 dB, -81 deg | -30.9 dB, -83 deg | -0.6 dB, -2 deg | +1.6 dB, -3 deg | -3.7 dB, -1 deg | -43.5 dB | -43.6 dB |
+| high | ss_hot | 1 mA | -21.3 dB | -28.6 dB, -81 deg | -29.1 dB, -83 deg | -0.5 dB, -2 deg | +1.8 dB, -3 deg | -3.4 dB, -1 deg | -45.3 dB | -45.4 dB |
+| high | ss_hot | 5 mA | -19.3 dB | -26.4 dB, -82 deg | -27.2 dB, -83 deg | -0.9 dB, -2 deg | +1.4 dB, -3 deg | -3.8 dB, -1 deg | -39.5 dB | -39.6 dB |
+| high | ff_hot | 50 uA | -23.6 dB | -32.6 dB, -81 deg | -33.5 dB, -82 deg | -0.9 dB, -1 deg | +1.4 dB, -2 deg | -4.9 dB, +2 deg | -43.9 dB | -43.9 dB |
+| high | ff_hot | 1 mA | -22.8 dB | -31.0 dB, -80 deg | -31.6 dB, -82 deg | -0.6 dB, -2 deg | +1.6 dB, -3 deg | -3.7 dB, -1 deg | -45.3 dB | -45.4 dB |
+| high | ff_hot | 5 mA | -21.0 dB | -29.0 dB, -80 deg | -29.9 dB, -82 deg | -0.9 dB, -2 deg | +1.2 dB, -3 deg | -3.8 dB, -1 deg | -40.7 dB | -40.7 dB |
+| low | tt | 50 uA | -22.4 dB | -31.2 dB, -76 deg | -30.7 dB, -76 deg | +0.5 dB, +0 deg | +4.5 dB, -1 deg | -3.4 dB, +2 deg | -46.6 dB | -46.6 dB |
+| low | tt | 200 uA | -22.6 dB | -30.3 dB, -77 deg | -29.3 dB, -76 deg | +0.9 dB, +1 deg | +5.0 dB, -1 deg | -3.0 dB, +2 deg | -41.6 dB | -41.5 dB |
+| low | tt | 1 mA | -21.1 dB | -28.1 dB, -79 deg | -27.5 dB, -77 deg | +0.6 dB, +1 deg | +4.9 dB, -1 deg | -3.4 dB, +3 deg | -43.6 dB | -43.5 dB |
+| low | ss_hot | 50 uA | -20.0 dB | -27.4 dB, -80 deg | -27.7 dB, -83 deg | -0.3 dB, -3 deg | +3.9 dB, -6 deg | -4.4 dB, -2 deg | -43.7 dB | -43.9 dB |
+| low | ss_hot | 200 uA | -20.2 dB | -26.3 dB, -80 deg | -26.2 dB, -84 deg | +0.1 dB, -4 deg | +4.3 dB, -7 deg | -4.1 dB, -2 deg | -43.9 dB | -44.0 dB |
+| low | ss_hot | 1 mA | -18.4 dB | -23.7 dB, -81 deg | -24.4 dB, -85 deg | -0.7 dB, -4 deg | +3.6 dB, -8 deg | -5.0 dB, -2 deg | -38.1 dB | -38.2 dB |
+| low | ff_hot | 50 uA | -21.6 dB | -30.2 dB, -65 deg | -30.2 dB, -82 deg | +0.0 dB, -17 deg | +3.9 dB, -19 deg | -4.1 dB, -15 deg | -32.4 dB | -32.4 dB |
+| low | ff_hot | 200 uA | -21.6 dB | -29.1 dB, -67 deg | -28.6 dB, -83 deg | +0.5 dB, -16 deg | +4.1 dB, -18 deg | -3.6 dB, -14 deg | -32.4 dB | -32.5 dB |
+| low | ff_hot | 1 mA | -20.1 dB | -26.9 dB, -70 deg | -27.2 dB, -84 deg | -0.3 dB, -14 deg | +3.4 dB, -17 deg | -4.4 dB, -12 deg | -32.3 dB | -32.3 dB |
+
+### The law
+
+Two things in the table set the law. First, the required injection grows with load in both ranges and at every corner, by 3.3 to 3.8 dB from 50 uA to 5 mA in the high range and by 3.1 to 3.7 dB from 50 uA to 1 mA in the low range. Second, the injection falls as the tail grows: the half tail gives 1.2 to 5.0 dB more and the twice tail 2.7 to 5.0 dB less, while the phase moves by 4 degrees at most. A required injection that grows with load therefore needs a tail that shrinks with load. That is the reverse of a floor plus a share of ISENSE, and the light-load quiescent current pays for it.
+
+bias_gen builds it as a difference. XAS sources a fixed current from PBIAS into ADAPT, XAO takes about 0.18 of ISENSE out of it, and the rest runs through the diode XAD and, after the sense filter (XAR and XAF, about 170 kHz), is mirrored by XAM into NADP. The fingers on NADP (XMA and XMAH) sit beside the fixed fingers on PBIAS (XMT and XMTH). NADP reaches nothing at about 6.5 uA of ISENSE, near 400 uA in the low range and 2 mA in the high range. Above that the tail is its fixed PBIAS part, exactly the tail before the adaptive bias, so the mismatch rows at 5 mA keep their margin. The datasheet's PSR against load shows the adaptive bias against that fixed part alone.
+
+In the low range one segment carries the whole load, and the required injection at 1 mA is 3.9 dB (tt) to 4.9 dB (ss_hot) larger than in the high range. The tail's switched share (XMTH and XMAH, 6 of 16 fingers) is off in the low range, which carries no DC current into INJ, so a range change leaves nothing for the DC return to catch up with.
+
+The required phase moves with load by at most 5 degrees, under the 8 degrees at which the return's corner would have to follow the load. It moves with corner much more. In the low range at ff_hot the required injection leads the built one by 14 to 17 degrees, against 3 to 4 degrees at ss_hot, which is why the low range at ff_hot and fw_hot is the worst case left.
+
+### Retuning the injection's size and lead
+
+The first cut of the adaptive bias reached the rows, but with 0.05 dB to spare at fw_hot in the low range at 1 mA, and one of the 30 samples of psr_mismatch_low_range read -29.94 dB (`doc/failures/ripple_amp-injection-lead-hot.md`). The built injection was 0.5 to 1.5 dB short of the required one and lagged it by 5 to 7 degrees at ss_hot and ff_hot in the high range and by 18 to 20 degrees at ff_hot in the low range, while at tt and ss_cold it sat on it or led it. Two sizes in ripple_amp move every case alike: the tracking capacitor XCBR sets the size, and the return's capacitor XRCAP sets the return's corner and with it the lead. We tried five pairs with the model bench (the transistor PSR at 1 MHz, 200 pF, VIN 1.2 V, extracted core). These runs came before the slice's cascode was corrected, which moved PSR at 1 MHz by 0.02 dB or less. A blank cell was not run.
+
+| XCBR | XRCAP | tt, 5 mA | ss_cold, 5 mA | ss_hot, 5 mA | ff_hot, 5 mA | ss_hot, 1 mA low | ff_hot, 1 mA low |
+|---|---|---|---|---|---|---|---|
+| 16.5 um | 14 um | -45.5 dB | | -34.0 dB | -35.2 dB | -32.6 dB | -30.2 dB |
+| 16.5 um | 10 um | -35.2 dB | -33.3 dB | -32.3 dB | -33.9 dB | -32.0 dB | -33.3 dB |
+| 18 um | 14 um | | | -38.9 dB | -39.8 dB | -35.4 dB | -29.8 dB |
+| 18 um | 10 um | -37.6 dB | -34.4 dB | -39.2 dB | -40.8 dB | -41.1 dB | -35.8 dB |
+| 17.5 um | 11 um | -40.7 dB | -36.7 dB | -38.4 dB | -39.7 dB | -38.4 dB | -33.7 dB |
+| 17.5 um | 12 um | -45.7 dB | -39.4 dB | -39.5 dB | -40.5 dB | -38.2 dB | -32.3 dB |
+
+A smaller return capacitor adds about 2.4 degrees of lead per um off its side at every corner, so more lead for ff_hot costs the typical corner, which at 11 um leaves the stretch row (-40 dB at tt, 5 mA) with 0.7 dB. We kept 17.5 um and 12 um. Over the five corners and the crossings, 20 and 200 pF, 50 uA to the top of each range, the worst PSR at 1 MHz went from -30.05 dB to -31.24 dB (fw_hot, 200 uA, low range), and the samples of psr_mismatch_low_range from -29.94 dB to -33.60 dB at worst. The VBR tracking corner at ss_hot fell from 7.46 to 6.78 MHz (bias_dc), which stays on the pending list under our own budget of 8 MHz.
+
 ## Output noise
 
 The noise deck (`model/noise.sp`) runs .noise on the product circuit with the bench's own sources in place, VREF through 10 kOhm and IBIAS from a kit PMOS mirror. The 10 kOhm adds 13 nV/sqrt(Hz) at VREF, about 39 nV/sqrt(Hz) at VOUT, which is small beside the figures below. Before trusting .noise we checked that the kit's poly resistors make noise in it. An rppd of 51 kOhm gave 29.2 nV/sqrt(Hz) against 29.1 from 4kTR at 1 kHz, and an rhigh of 65 kOhm gave 32.9 against 32.8 at 1 MHz (it carries flicker noise at 1 kHz). The sign-off start-up file leaves ngspice on its default solver, which matters because KLU breaks .noise.
