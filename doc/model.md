@@ -190,4 +190,4 @@ Larger booster devices would be the cheapest cut in the spread. They are not cha
 
 ## Planted fault
 
-`tests/faults/return_capacitor_on_vss.patch` ties the gate of the DC return's MOS capacitor in ripple_amp to VSS in place of REP. The return's corner moves up from about 0.35 MHz, so at 1 MHz the return takes back much of the injection. With the fault applied and the core redrawn, the cancelling path fell to 54% to 60% of the native path, 30 to 42 degrees off, and model_psr_1mhz read -24.9 dB (ss_hot) to -29.0 dB (ff_cold), outside the limit at all five corners and both load capacitances. The model still agreed with the transistors within 0.003 dB, as it should for a real circuit change.
+`tests/faults/return_capacitor_on_vss.patch` ties the gate of the DC return's MOS capacitor in ripple_amp to VSS in place of REP. The return's corner moves up from about 0.45 MHz, so at 1 MHz the return takes back much of the injection. With the fault applied to a copy at commit c1a193f and the core redrawn, `signoff sim signoff/rapsrc.toml model --corner ss_hot,ff_cold --at cload=2e-10` put the cancelling path at 56% to 60% of the native path at 5 mA, 29 to 37 degrees off, and model_psr_1mhz read -24.3 dB (ss_hot) and -27.5 dB (ff_cold), outside the limit. The model still agreed with the transistors within 0.004 dB, as it should for a real circuit change. The CI run applies the patch at every corner.
