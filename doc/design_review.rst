@@ -14,6 +14,10 @@ schematic netlists, from one of two kinds of run on 2026-12-23:
 * a diagnostic run of one bench, ``signoff sim signoff/rapsrc.toml BENCH --corner CORNER`` with the
   parameters given in the row.
 
+Findings 15 to 20 come from the review of the plan for the adaptive buffer bias. Their figures come
+from diagnostic runs on the extracted core at the commit named in each row, and the README gives the
+CI run's figures for the same rows.
+
 Figures in findings 10 to 14, B3 and B4 come from the CI run of 2026-12-24 on the extracted core
 (``signoff run`` of ``signoff/rapsrc.toml``, ``signoff/crossings.toml`` and ``signoff/core.toml``),
 or from diagnostic runs of the same day where the row says so. The crossing corners are defined in
@@ -202,3 +206,70 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        ground through a source impedance of 1 kOhm.
      - bias_dc and bias_start run through ``signoff sim`` like every bench. range_switch at every
        corner: the worst VOUT is in the README.
+   * - 15
+     - high
+     - The plan drew the adaptive bias into ripple_amp. Its transconductor takes its current through
+       VBR alone, and the injection's size is (gm_rip / gm_VBR) j w C_VBR, free of bias. Scaling the
+       VBR diode current from half to twice moved the injection by +4% to -15% and its phase by -9 to
+       +7 degrees, so a bias change there moves the phase, not the size.
+     - The size is adapted at the buffer: NADP feeds part of the refbuf tail, and the injection at
+       VBUF is the INJ current over gm of the pair. The ripple amplifier's current stays as it is. The
+       model bench prints the required injection and the built one, also with the tail at half and
+       twice its value.
+     - ``signoff sim signoff/rapsrc.toml model`` at tt, ss_hot and ff_hot, 50 uA to the top of each
+       range, 200 pF, commit 8a3019e (table in the Rejection model document, Adaptive buffer bias):
+       the half tail gives 1.2 to 5.0 dB more injection and the twice tail 2.7 to 5.0 dB less, with the
+       phase moving by 4 degrees at most. The required injection grows with load by 3.1 to 3.8 dB,
+       which set the reversed law.
+   * - 16
+     - medium
+     - More ripple bias at 5 mA breaks the own three-sigma VOUT row: at ss_cold, 1.08 V, sigma grows
+       from 5.03 to 5.48 mV and mean minus three sigma falls from 0.8833 to 0.8809 V.
+     - The tail at the top of the high range is its fixed PBIAS part, exactly the tail before the
+       adaptive bias (NADP reaches nothing above about 6.5 uA of ISENSE), and the ripple amplifier's
+       current is not adapted.
+     - The model's sigma at ss_cold, 1.08 V, 5 mA is 5.32 mV against 5.36 mV before
+       (``signoff sim ... model --corner ss_cold --at vdd=1.08``, commit 8a3019e). vout_mismatch reads
+       0.8887 to 0.9202 V (met). vout_mismatch_3sigma reads 0.8806 V and misses, because the new
+       devices changed every sample's draw and one sample carries 4.45 mV of error-amplifier offset at
+       FB (``doc/failures/vout-mismatch-thin-margin.md``). It stands on the pending list.
+   * - 17
+     - medium
+     - Switching the injection with RANGE_HIGH by fingers of the transconductor leaves DC current at
+       INJ while the return catches up with the segments' 1 us soft switch. At ff_hot, 1 mA, 200 pF,
+       2.5 uA of unreturned current took VOUT to 0.8507 V against the range_change limit of 0.855 V.
+     - The range switches a share of the buffer tail (XMTH and XMAH, 6 of 16 fingers, through XTS),
+       which carries no DC current into INJ.
+     - range_switch at the five corners, commit 8a3019e: range_change reads 0.8654 V at worst (ff_hot,
+       200 pF), limit 0.855 V.
+   * - 18
+     - medium
+     - One depth budget for every load falls short where the native path is worst. At 1 mA in the low
+       range, ss_hot, the native PSR is -18.8 dB, and 13 dB of depth with the 2.3 dB spread seen at
+       5 mA gives -29.5 dB.
+     - Depth set per load and range from its native figure, and a sampled PSR row at 1 mA in the low
+       range at ss_hot.
+     - psr at the five corners and the five crossings, 50 uA to the top of each range, 20 and 200 pF:
+       the first cut left -30.05 dB (fw_hot, 1 mA, low range) and a sample at -29.94 dB, so ripple_amp
+       was retuned (``doc/failures/ripple_amp-injection-lead-hot.md``). After it the worst is -32.30 dB
+       over the five corners (ff_hot, 1 mA, low range) and -31.24 dB over the crossings (fw_hot,
+       200 uA), and psr_mismatch_low_range reads -33.60 dB in its worst sample. The CI run's figures
+       are in the README.
+   * - 19
+     - medium
+     - The sense loop (GATE, ISENSE, NADP, VBUF, GATE) has a DC gain near zero, so a margin or a DC
+       figure says nothing, and inside inner_loops it would fail the locked inner_loop_pm row.
+     - The loop is judged by its peak gain over frequency, below 0.3, in the sense_loop bench, opened
+       at the ISENSE port pair of rapsrc_open.
+     - sense_loop at the five corners, both ranges, 50 uA and the top of each range, commit 8a3019e:
+       sense_loop_gain reads 0.0097 at worst (ff_hot, 50 uA, low range).
+   * - 20
+     - low
+     - ISENSE within 20% of load / N cannot hold at 50 uA, because the pass device also carries the
+       divider's and the bleeder's currents.
+     - ISENSE is held to the pass device's own current / N, within 20% from 500 uA to the top of each
+       range.
+     - The isense bench (``doc/isense.md``) sweeps the load at the five corners, both ranges. The
+       slice first read up to 36% under (ss_hot), so its cascode was corrected
+       (``doc/failures/pass_device-sense-cascode.md``). It now reads 6.2% at worst from 500 uA to the
+       top (ff_hot, high range, 500 uA), and the new row isense_accuracy holds it at 20%.
