@@ -229,10 +229,12 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        adaptive bias (NADP reaches nothing above about 6.5 uA of ISENSE), and the ripple amplifier's
        current is not adapted.
      - The model's sigma at ss_cold, 1.08 V, 5 mA is 5.32 mV against 5.36 mV before
-       (``signoff sim ... model --corner ss_cold --at vdd=1.08``, commit 8a3019e). vout_mismatch reads
-       0.8887 to 0.9202 V (met). vout_mismatch_3sigma reads 0.8806 V and misses, because the new
-       devices changed every sample's draw and one sample carries 4.45 mV of error-amplifier offset at
-       FB (``doc/failures/vout-mismatch-thin-margin.md``). It stands on the pending list.
+       (``signoff sim ... model --corner ss_cold --at vdd=1.08``, commit 8a3019e). vout_mismatch_3sigma
+       then read 0.8806 V and missed, because the new devices changed every sample's draw and one
+       sample carried 4.45 mV of error-amplifier offset at FB. The gain-boost amplifiers of error_amp
+       and refbuf's pair now have larger areas at the same W/L (``doc/failures/vout-mismatch-thin-margin.md``):
+       ``signoff run signoff/rapsrc.toml`` before commit reads 0.88543 V (met), sample sigma 4.77 mV,
+       and the model's sigma is 4.98 mV.
    * - 17
      - medium
      - Switching the injection with RANGE_HIGH by fingers of the transconductor leaves DC current at

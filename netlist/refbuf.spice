@@ -18,9 +18,10 @@ XTS TAIL RANGE_LOW TAIL_HIGH VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=
 * input pair
 * The pair and its cascodes share one n-well on TAIL. With no body effect the tail keeps
 * 0.3 V at ss 0 C and VIN 1.08 V, and VIN stays off the signal wells.
-* 16 um2 a side for 0.8 mV of pair offset, gm/ID 16 at L 1u, 0.38 uA/um
-XM1 P1 VREF TAIL TAIL sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XM2 P2 FB TAIL TAIL sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 36 um2 a side for about 0.53 mV of pair offset (0.8 mV at the 16 um2 of 16u/1u), W/L kept at 16
+* so gm and the injection stay where they were tuned; 0.25 uA/um at L 1.5u
+XM1 P1 VREF TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XM2 P2 FB TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * pmos cascodes
 * wide for a low VSG, so P1 and P2 sit 0.2 V under TAIL, past gm/ID 20 at L 0.5u (0.34 uA/um)

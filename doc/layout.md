@@ -54,7 +54,7 @@ Before the adaptive bias was added, the tracks of PCAS and PBIAS ran next to eac
 
 | Item | Value |
 |---|---|
-| Size | 52.66 x 28.93 um (1523 um2) |
+| Size | 52.66 x 27.61 um (1454 um2) |
 | Transconductor and replica | each level k of the stack as XRIPk XRIPk XREPk XRIPk XRIPk, so the replica finger sits on the centroid of its four transconductor fingers, the four levels side by side and one dummy on VIN at each end of the stack |
 | Cascodes | XRIPC and XREPC in the same pattern, right of the stack |
 | Return | XRET1 XRET2 XRD XRET3 XRET4 with one dummy on VSS at each end, then XRCAP |
@@ -81,7 +81,7 @@ PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` 
 
 | Item | Value |
 |---|---|
-| Size | 174.96 x 30.79 um (5387 um2) |
+| Size | 179.96 x 30.79 um (5541 um2) |
 | Matching | the pair XM1/XM2 and the mirror XMN3/XMN4 as ABBA ABBA with one dummy finger at each end, tied to TAIL and VSS |
 | Tail | XMT, XMTH, XMA and XMAH as 32 fingers of 1u/2u in one row, mirror-symmetric about its middle, with a dummy on VIN at each end |
 | Range switch | XRI in the NMOS row, XTS and XRP after the tail row in the VIN well |
@@ -106,7 +106,7 @@ error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row
 
 | Item | Value |
 |---|---|
-| Size | 546.52 x 63.80 um (34868 um2) |
+| Size | 562.52 x 63.80 um (35889 um2) |
 | Input pair | XM1 and XM2 as ABBA ABBA ABBA ABBA with a TAIL dummy at each end, in their own n-well on TAIL |
 | Folding sinks | every series stage ABBA. The high-range legs (XS1B, XS2B) run from a VSS dummy to the main legs, and the main legs (XS1A, XS2A) sit between two VSS dummies |
 | Load mirror | XL1 and XL2 as ABBA with a VIN dummy at each end, followed by XLC1 and XLC2 side by side |

@@ -26,9 +26,9 @@ The first cut (replica equal to the transconductor, 4 um2 return devices) came t
 
 ## Measured
 
-The vout_mismatch_3sigma row (regulation at ss_cold, VIN 1.08 V, 5 mA, 30 samples) read 0.8845 to 0.9163 V with ripple_amp on its schematic, a sigma of 5.3 mV at VOUT and 1.17 mV at VBUF. With the whole core drawn the CI run of 2026-12-24 reads 0.8833 to 0.9135 V, a sigma of 5.0 mV. The refbuf mirror XMN3/XMN4 (32 um2 a side, about 0.8 mV input referred) and its pair (0.78 mV) are now the larger part of the buffer's share.
+The vout_mismatch_3sigma row (regulation at ss_cold, VIN 1.08 V, 5 mA, 30 samples) read 0.8845 to 0.9163 V with ripple_amp on its schematic, a sigma of 5.3 mV at VOUT and 1.17 mV at VBUF. With the whole core drawn the CI run of 2026-12-24 reads 0.8833 to 0.9135 V, a sigma of 5.0 mV. The refbuf mirror XMN3/XMN4 (32 um2 a side, about 0.8 mV input referred) and its pair (0.78 mV) are now the larger part of the buffer's share. With the adaptive buffer bias the new devices changed every sample's draw and the row read 0.8806 V; the gain-boost amplifiers of error_amp (loads 4u/4u, amplifiers 1.1u/16u) and refbuf's pair (24u/1.5u, 36 um2 a side) then grew at the same W/L, and `signoff run signoff/rapsrc.toml` on that working tree reads 0.8854 to 0.9140 V, a sigma of 4.77 mV (Failure notes, VOUT under mismatch).
 
 ## Model estimate
 
-The model bench refers the offset of every transistor and resistor of the six leaves to VOUT, with the kit's own mismatch constants (Rejection model, section VOUT error from mismatch). At ss_cold, VIN 1.08 V and 5 mA, on the extracted core, it gives a sigma of 5.36 mV: error_amp 3.62 mV, refbuf 3.33 mV, ripple_amp 1.78 mV, divider 1.17 mV, bias_gen 0.12 mV. The budget above leaves out error_amp's gain-boost amplifiers, which carry about 1.9 mV of error_amp's share. From `signoff sim signoff/rapsrc.toml model --corner ss_cold --at cload=2e-10`.
+The model bench refers the offset of every transistor and resistor of the six leaves to VOUT, with the kit's own mismatch constants (Rejection model, section VOUT error from mismatch). At ss_cold, VIN 1.08 V and 5 mA, on the extracted core, it gives a sigma of 5.36 mV: error_amp 3.62 mV, refbuf 3.33 mV, ripple_amp 1.78 mV, divider 1.17 mV, bias_gen 0.12 mV. The budget above leaves out error_amp's gain-boost amplifiers, which carry about 1.9 mV of error_amp's share. From `signoff sim signoff/rapsrc.toml model --corner ss_cold --at cload=2e-10`. With the larger boosters and buffer pair the same bench (`--at vdd=1.08`) gives 4.98 mV: error_amp 3.57 mV, refbuf 2.82 mV, ripple_amp 1.67 mV, divider 1.17 mV, bias_gen 0.11 mV.
 
