@@ -1,6 +1,7 @@
 # rapsrc
 
 PYTHON ?= python3
+# the interpreter that draws the layout; .ci/run exports one for every build, nested ones too
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rapsrc.toml
 CORNER ?= tt
