@@ -1,8 +1,4 @@
-* rapsrc supply rejection from 10 kHz to 100 MHz with the buffer tail at its floor alone, 5 mA unless iload is set
-* The ISENSE port pair of rapsrc_open is opened. The slice's output goes into a kit NMOS diode the size of
-* bias_gen's XAI, so the slice's drain sits where it does in the product. bias_gen's ISENSE input is fed 100 uA
-* from a kit PMOS mirror on VIN, far above the 6.5 uA that takes NADP to nothing, so the refbuf tail is its fixed
-* PBIAS part alone. A bench only: the product has no such switch.
+* rapsrc supply rejection with the buffer tail at its floor alone, 5 mA unless iload is set
 .include benches/fixture.inc
 .include netlist/rapsrc.spice
 
@@ -21,11 +17,14 @@ Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr vbuf vbuf
 + cascode cascode boost_in boost_in boost_out boost_out isense_pass isense_gen rapsrc_open
 
-* the slice's output into a copy of XAI
+* sense slice into a copy of XAI
+* The slice's drain then sits where it does in the product.
 Vsense_meter isense_pass sense_diode dc 0
 XSD sense_diode sense_diode 0 0 sg13_lv_nmos w=7.6u l=2u ng=2 as=1.672p ad=0.912p ps=11.28u pd=5.64u
 
-* the floor: 100 uA into ISENSE_GEN through twenty of the fixture's IBIAS mirror devices, 5 uA each
+* floor alone
+* 100 uA into ISENSE_GEN is far above the 6.5 uA that takes NADP to nothing, so the refbuf tail
+* is its PBIAS part alone. The product has no such switch, only this bench.
 Ifloor floor_ref 0 dc 100u
 XMFR floor_ref floor_ref vin vin sg13_lv_pmos w=8u l=2u m=20 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFC floor_out floor_ref vin vin sg13_lv_pmos w=8u l=2u m=20 as=2.72p ad=2.72p ps=16.68u pd=16.68u
