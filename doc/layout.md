@@ -98,7 +98,7 @@ D T A Th Ah T A T Th A Ah T A Th Ah T A | A T Ah Th A T Ah A Th T A T Ah Th A T 
 
 T and A are single fingers of XMT and XMA, Th and Ah of XMTH and XMAH, and D the VIN dummies. The dummy gates reach VIN through a track of their own, which the VIN strip feeds at the left end of the well. At 3.28 um a finger the row sets the width of the cell, so the NMOS row, the resistor bank and XCL keep their places under its left part and at the right end.
 
-The drawing with the single tail device XMT kept the buffer's margin: buffer_pm read 54.4, 57.3 and 52.9 degrees at tt, ss_hot and ff_cold on the extracted netlist (`signoff run signoff/core.toml`, 2026-12-24), against 55.0, 57.9 and 53.5 on the schematic. The present drawing passes DRC and LVS, but its extracted figures (pex and the spec rows of `signoff/core.toml`) have not been run.
+The drawing with the single tail device XMT kept the buffer's margin: buffer_pm read 54.4, 57.3 and 52.9 degrees at tt, ss_hot and ff_cold on the extracted netlist (`signoff run signoff/core.toml`, 2026-12-24), against 55.0, 57.9 and 53.5 on the schematic. The present drawing, with the adaptive tail and the larger pair, keeps 51.2, 54.9 and 49.0 degrees at tt, ss_hot and ff_cold (`signoff run signoff/core.toml` in the CI run of a685e40). Its row asks for 45 degrees.
 
 ## error_amp
 
@@ -133,14 +133,14 @@ The first draft had GATE in the middle of the channel and the booster outputs ne
 
 Magic extracts 1098 fF of wiring in the whole cell (signoff run of signoff/core.toml, pex). FOLD_OUT carries 82 fF in all, of which 29 fF is to VSS and about 8 fF each to BOOST_OUT_GATE, GATE and VBUF. GATE carries 44 fF, mostly to PCAS, LOAD_OUT, FOLD_OUT and VSS.
 
-The rows below were simulated with the extracted error_amp, bias_gen and refbuf in signoff/rapsrc.toml, one bench at one corner. On the schematic the same loop row gives 47.4 deg and the same PSR row -35.0 dB.
+The rows below come from the CI run of a685e40, with all four drawn cells extracted, and give the worst value at each corner named. Before the compensation switched with the range, the same loop row read 46.4 deg at ff_cold and the PSR row -34.3 dB at ff_hot (47.4 deg and -35.0 dB on the schematic).
 
 | Bench | Corner | Row | Extracted |
 |---|---|---|---|
-| loop | ff_cold | phase_margin | 46.4 deg |
-| loop | ss_hot | phase_margin | 53.6 deg |
-| psr | ff_hot | psr_1mhz | -34.3 dB |
-| psr | ff_hot | psr_mismatch, worst of 30 samples | -33.4 dB |
-| inner_loops | ff_cold | inner_loop_pm | 88.7 deg |
-| load_step | ss_hot | undershoot | 60.9 mV |
-| regulation (no mismatch samples) | ss_cold | vout_full_load, vout_light_load | 0.8993 V, 0.8995 V |
+| loop | ff_cold | phase_margin | 51.9 deg |
+| loop | ss_hot | phase_margin | 58.3 deg |
+| psr | ff_hot | psr_1mhz | -38.5 dB |
+| psr | ff_hot | psr_mismatch, worst of 30 samples | -36.1 dB |
+| inner_loops | ff_cold | inner_loop_pm | 85.8 deg |
+| load_step | ss_hot | undershoot | 53.1 mV |
+| regulation (no mismatch samples) | ss_cold | vout_full_load, vout_light_load | 0.8984 to 0.8995 V, 0.8998 to 0.9012 V |

@@ -51,17 +51,17 @@ Each path is printed beside the transistor figure that it should match, so a mis
 
 ## Results
 
-From `signoff sim signoff/rapsrc.toml model` at the five corners, 5 mA, VIN 1.2 V, 200 pF, on the extracted core. At 20 pF every figure in this table is within 0.06 dB and 0.3 degrees of the one at 200 pF.
+From the model rows of the CI run of a685e40 at the five corners, 5 mA, VIN 1.2 V, 200 pF, on the extracted core. At 20 pF the model PSR is within 0.05 dB and 0.3 degrees of the one at 200 pF.
 
 | Corner | Model PSR | Transistor PSR | Error | H_native | H_inj | H_ref | Ratio |
 |---|---|---|---|---|---|---|---|
-| tt | -57.52 dB | -57.31 dB | 0.21 dB | -23.6 dB, 72.3 deg | -32.3 dB, -80.1 deg | 8.70 dB, -26.4 deg | 100.4%, 1.1 deg |
-| ss_hot | -38.20 dB | -38.23 dB | 0.03 dB | -20.5 dB, 63.3 deg | -29.6 dB, -85.9 deg | 8.04 dB, -34.2 deg | 88.2%, -3.4 deg |
-| ff_hot | -42.85 dB | -42.90 dB | 0.05 dB | -22.7 dB, 72.0 deg | -31.9 dB, -85.4 deg | 8.66 dB, -27.3 deg | 94.3%, -4.7 deg |
-| ss_cold | -44.14 dB | -44.09 dB | 0.05 dB | -23.2 dB, 67.7 deg | -31.8 dB, -79.2 deg | 8.56 dB, -28.0 deg | 100.0%, 5.1 deg |
-| ff_cold | -49.14 dB | -49.10 dB | 0.04 dB | -25.6 dB, 78.7 deg | -34.2 dB, -77.5 deg | 9.01 dB, -21.8 deg | 105.6%, 2.0 deg |
+| tt | -44.56 dB | -44.50 dB | 0.07 dB | -21.8 dB, 66.3 deg | -30.1 dB, -76.1 deg | 8.03 dB, -33.7 deg | 97.4%, 4.0 deg |
+| ss_hot | -38.57 dB | -38.61 dB | 0.04 dB | -19.2 dB, 56.1 deg | -27.2 dB, -83.3 deg | 7.02 dB, -42.1 deg | 89.5%, -1.4 deg |
+| ff_hot | -38.45 dB | -38.48 dB | 0.03 dB | -20.8 dB, 66.4 deg | -29.9 dB, -81.9 deg | 7.96 dB, -34.6 deg | 87.8%, -3.0 deg |
+| ss_cold | -36.89 dB | -36.86 dB | 0.03 dB | -21.4 dB, 59.6 deg | -29.4 dB, -75.1 deg | 7.80 dB, -35.6 deg | 97.2%, 9.6 deg |
+| ff_cold | -45.31 dB | -45.25 dB | 0.06 dB | -23.6 dB, 74.3 deg | -32.2 dB, -72.8 deg | 8.54 dB, -28.3 deg | 98.3%, 4.6 deg |
 
-The closed-loop gain that the injection meets in the product agrees with H_ref within 0.003 dB and 0.04 degrees at every corner, so VBUF is the only way by which the injection reaches VOUT. The largest error is at tt, where the cancellation is 34 dB deep and the residual is only 2% of the native path. There a few hundredths of a dB in either path show up as 0.2 dB of PSR.
+The closed-loop gain that the injection meets in the product agrees with H_ref within 0.003 dB and 0.05 degrees at every corner, so VBUF is the only way by which the injection reaches VOUT. The largest error is at tt, where the cancellation is about 23 dB deep and the residual is only 7% of the native path. There a few hundredths of a dB in either path show up as 0.07 dB of PSR.
 
 ## Adaptive buffer bias
 
@@ -165,28 +165,28 @@ What the estimate leaves out: the threshold shift that a length error makes in s
 
 Without the calibrating resistor, with 4kT taken at 300 K, every ratio came out 4% high. That is the square root of 300 K over the corner's 273 K, and the reason why the calibrating resistor is there.
 
-**Results.** From `signoff sim signoff/rapsrc.toml model --corner tt,ss_hot,ff_hot,ss_cold,ff_cold --at cload=2e-10`, on the extracted core, VIN 1.08 V, 5 mA:
+**Results.** From the model rows of the CI run of a685e40 at 200 pF, on the extracted core. The offset deck runs at VIN 1.08 V and 5 mA whatever the row's supply.
 
 | Corner | VOUT, no mismatch | sigma | error_amp | refbuf | ripple_amp | divider | bias_gen | pass_device |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.8990 V | 5.06 mV | 3.20 | 3.30 | 1.77 | 1.17 | 0.13 | 0.00 |
-| ss_hot | 0.8989 V | 4.92 mV | 3.08 | 3.18 | 1.80 | 1.17 | 0.15 | 0.00 |
-| ff_hot | 0.8968 V | 4.81 mV | 2.99 | 3.13 | 1.73 | 1.17 | 0.22 | 0.00 |
-| ss_cold | 0.8993 V | 5.36 mV | 3.62 | 3.33 | 1.78 | 1.17 | 0.12 | 0.00 |
-| ff_cold | 0.8989 V | 5.05 mV | 3.15 | 3.34 | 1.75 | 1.17 | 0.13 | 0.00 |
+| tt | 0.8993 V | 4.62 mV | 3.10 | 2.78 | 1.64 | 1.17 | 0.11 | 0.00 |
+| ss_hot | 0.8993 V | 4.50 mV | 3.03 | 2.62 | 1.69 | 1.17 | 0.14 | 0.00 |
+| ff_hot | 0.8979 V | 4.35 mV | 2.95 | 2.53 | 1.56 | 1.17 | 0.17 | 0.00 |
+| ss_cold | 0.8995 V | 4.98 mV | 3.57 | 2.82 | 1.67 | 1.17 | 0.11 | 0.00 |
+| ff_cold | 0.8993 V | 4.59 mV | 3.03 | 2.82 | 1.58 | 1.17 | 0.11 | 0.00 |
 
 (The columns of the leaves are in mV.)
 
-**Beside the samples.** At ss_cold, `signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 100 --at vdd=1.08 --at cload=2e-10` spread VOUT by 4.93 mV (one sigma of 100 samples, on the extracted core). Their mean was 0.8983 V. The model's 5.36 mV is 9% higher. With `--schematic` the model gives 5.36 mV too, so the drawn fingers, each with its own draw of the width error, add nothing to the spread. Sigma from 100 samples is itself uncertain by about 7% (one sigma), so the two agree within their uncertainty. The samples' mean sits 1.0 mV below the model's VOUT with no mismatch, which is two standard errors of the mean. That shift was not looked into further.
+**Beside the samples.** Before error_amp's gain-boost amplifiers and refbuf's pair grew (Failure notes, VOUT under mismatch), the model gave 5.36 mV at ss_cold. At ss_cold, `signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 100 --at vdd=1.08 --at cload=2e-10` spread VOUT by 4.93 mV (one sigma of 100 samples, on the extracted core). Their mean was 0.8983 V. The model's 5.36 mV is 9% higher. With `--schematic` the model gives 5.36 mV too, so the drawn fingers, each with its own draw of the width error, add nothing to the spread. Sigma from 100 samples is itself uncertain by about 7% (one sigma), so the two agree within their uncertainty. The samples' mean sits 1.0 mV below the model's VOUT with no mismatch, which is two standard errors of the mean. That shift was not looked into further.
 
 **What the estimate shows.** The shares name the devices that set the spread (ss_cold):
 
 - refbuf's NMOS mirror (four 4 by 4 um fingers, 1.17 to 1.18 mV each): its offset appears at VBUF, and the divider multiplies it by three.
-- error_amp's two gain-boost amplifiers. Their 0.55 by 8 um NMOS inputs (1.03 mV each) and their 2 by 2 um PMOS loads (0.91 mV each) reach VOUT at 0.46 to 0.81 V/V. Together they make about 1.9 mV of error_amp's 3.6 mV. This is the error-amplifier share of the spread that earlier sampled runs showed but did not trace to a device.
+- error_amp's two gain-boost amplifiers. Their 1.1 by 16 um NMOS inputs (0.92 mV each) and their 4 by 4 um PMOS loads (0.80 mV each) reach VOUT at 0.83 and 1.41 V/V. Together they make about 1.7 mV of error_amp's 3.6 mV. At a quarter of that area (0.55 by 8 um and 2 by 2 um) they made about 1.9 mV, with transfers of 0.46 to 0.81 V/V, so the share fell by far less than half.
 - the divider's bottom resistor, 0.96 mV.
-- ripple_amp's replica cascode and DC-return diode, 0.94 and 0.89 mV.
+- ripple_amp's replica cascode and DC-return diode, 0.88 and 0.83 mV.
 
-Larger booster devices would be the cheapest cut in the spread. They are not changed in this issue.
+The boosters and refbuf's pair grew for the vout_mismatch_3sigma row (Failure notes, VOUT under mismatch). refbuf's mirror now carries the largest share, and it sits on the injection node, so a larger mirror has to be retuned against the PSR rows.
 
 ## Planted fault
 
