@@ -233,8 +233,8 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        then read 0.8806 V and missed, because the new devices changed every sample's draw and one
        sample carried 4.45 mV of error-amplifier offset at FB. The gain-boost amplifiers of error_amp
        and refbuf's pair now have larger areas at the same W/L (``doc/failures/vout-mismatch-thin-margin.md``):
-       ``signoff run signoff/rapsrc.toml`` before commit reads 0.88543 V (met), sample sigma 4.77 mV,
-       and the model's sigma is 4.98 mV.
+       in the CI run of a685e40 vout_mismatch_3sigma reads 0.88543 V (met), sample sigma 4.77 mV,
+       and the model's sigma at ss_cold is 4.98 mV.
    * - 17
      - medium
      - Switching the injection with RANGE_HIGH by fingers of the transconductor leaves DC current at

@@ -15,6 +15,6 @@ So the row sat 0.3 sigma from its limit, and any new draw could cross it. Findin
 
 ## Fix
 
-Attempt 2 is the fix. In the same run every other row of `signoff/rapsrc.toml` stays met: phase_margin_design 50.53 deg, buffer_pm 49.02 deg, range_change 0.8614 V, psr_1mhz_low_range -31.61 dB, psr_1mhz_high_range_light -41.03 dB, psr_mismatch -35.92 dB, psr_mismatch_low_range -35.30 dB. `signoff run signoff/crossings.toml` ends SIGNOFF PASS, and `signoff run signoff/core.toml --only drc,lvs` passes DRC and LVS on the four drawn cells. The refbuf cell grows from 174.96 to 179.96 um wide and error_amp from 546.52 to 562.52 um.
+Attempt 2 is the fix, committed as 009c2ee. The CI run of a685e40 reads the same 0.88543 V. In the run before the commit every other row of `signoff/rapsrc.toml` stays met: phase_margin_design 50.53 deg, buffer_pm 49.02 deg, range_change 0.8614 V, psr_1mhz_low_range -31.61 dB, psr_1mhz_high_range_light -41.03 dB, psr_mismatch -35.92 dB, psr_mismatch_low_range -35.30 dB. `signoff run signoff/crossings.toml` ends SIGNOFF PASS, and `signoff run signoff/core.toml --only drc,lvs` passes DRC and LVS on the four drawn cells. The refbuf cell grows from 174.96 to 179.96 um wide and error_amp from 546.52 to 562.52 um.
 
 The margin is still not wide: 3.4 mV at three sigma, about 0.7 sigma. The refbuf mirror XMN3/XMN4 at INJ now carries the largest share of any pair: its four fingers give 1.17 mV each at VOUT, 2.3 mV together. It sits on the injection node, so a larger mirror has to be retuned against the PSR rows; that is the next lever if a new draw takes the margin again.
