@@ -74,6 +74,8 @@ FIVE := --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 # PSR over load, with the adaptive bias (psr_curve) and with the buffer tail's floor alone (psr_floor)
 LOADS_HIGH := 5e-5,2e-4,5e-4,1e-3,2e-3,5e-3
 LOADS_LOW := 5e-5,2e-4,5e-4,1e-3
+# iq_high_range is a row of the typical corner, and signoff sim judges it at every corner it is given, so the
+# quiescent line goes on past its exit status. A run that printed nothing reads as missing in the datasheet.
 datasheet: layout
 	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=1 --at iload=$(LOADS_HIGH) --out $(SHEET)/psr_high
 	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=0 --at iload=$(LOADS_LOW) --out $(SHEET)/psr_low
@@ -83,6 +85,6 @@ datasheet: layout
 	$(SHEET_SIM) $(FIVE) load_regulation --at range_high=0,1 --out $(SHEET)/regulation
 	$(SHEET_SIM) $(FIVE) line_regulation line_step load_step_edges --out $(SHEET)/transient
 	$(SHEET_SIM) $(FIVE) startup_time --at ramp=1e-6,1e-5 --out $(SHEET)/startup
-	$(SHEET_SIM) $(FIVE) quiescent --at range_high=0,1 --out $(SHEET)/quiescent
+	-$(SHEET_SIM) $(FIVE) quiescent --at range_high=0,1 --out $(SHEET)/quiescent
 	$(SHEET_SIM) loop --corner ff_cold --at cload=2e-10 --at range_high=1 --out $(SHEET)/loop
 	$(PYTHON) doc/datasheet.py --run "$(RUN)"

@@ -672,8 +672,9 @@ def weak_points(further, quiet_note, specs):
     iq = further.get("Quiescent current, high range")
     limit = specs.get("iq_high_range", {}).get("max")
     if iq is not None and limit is not None and iq.greatest > 0.9 * limit:
+        side = "above" if iq.greatest > limit else "close to"
         sentences.append(f"Quiescent current in the high range rises to {number(iq.greatest)} uA at "
-                         f"{corner_note(iq.greatest_where)}, close to the {limit} uA that the specification "
+                         f"{corner_note(iq.greatest_where)}, {side} the {limit} uA that the specification "
                          "allows at tt only.")
     tenth = further.get("PSR at 10 MHz")
     if tenth is not None and tenth.greatest > -20:
