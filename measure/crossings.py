@@ -27,10 +27,18 @@ COLUMNS = [
     ("VOUT 50 uA (V)", "row", "vout_light_load", min, "{:.4f}"),
 ]
 
+# the adaptive buffer bias, in a table of its own
+ADAPTIVE_COLUMNS = [
+    ("PSR 1 MHz, low range (dB)", "row", "psr_1mhz_low_range", max, "{:.1f}"),
+    ("PSR 1 MHz, high range light (dB)", "row", "psr_1mhz_high_range_light", max, "{:.1f}"),
+    ("sense loop gain", "row", "sense_loop_gain", max, "{:.4f}"),
+    ("ISENSE error (%)", "row", "isense_accuracy", max, "{:.2f}"),
+]
+
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 BENCH = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<params>[^:]*): (?P<figures>.*)$")
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
-ROW = re.compile(rf"^row (?P<name>\w+), (?P<status>[^:]+): (?P<value>{NUMBER}) \S+ \([^)]*\) at (?P<corner>\w+)"
+ROW = re.compile(rf"^row (?P<name>\w+), (?P<status>[^:]+): (?P<value>{NUMBER})(?: \S+)? \([^)]*\) at (?P<corner>\w+)"
                  rf"(?:.*; (?:\d+ values from (?P<low>{NUMBER}) to (?P<high>{NUMBER})))?")
 
 
@@ -59,12 +67,12 @@ def read(path):
     return table
 
 
-def markdown(table):
-    lines = ["| Corner | " + " | ".join(column[0] for column in COLUMNS) + " |",
-             "|---" * (len(COLUMNS) + 1) + "|"]
+def markdown(table, columns=COLUMNS):
+    lines = ["| Corner | " + " | ".join(column[0] for column in columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
     for corner in CORNERS:
         cells = []
-        for _, source, figure, worst, style in COLUMNS:
+        for _, source, figure, worst, style in columns:
             values = table.get((source, corner), {}).get(figure)
             if not values:
                 raise ValueError(f"{source} printed no {figure} at {corner}")
@@ -78,7 +86,10 @@ def main():
     parser.add_argument("sweep", help="output of make crossings")
     args = parser.parse_args()
     try:
-        print(markdown(read(args.sweep)))
+        table = read(args.sweep)
+        print(markdown(table))
+        print()
+        print(markdown(table, ADAPTIVE_COLUMNS))
     except (OSError, ValueError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

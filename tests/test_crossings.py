@@ -11,6 +11,10 @@ ROWS = {
     "bias_startup": "0.00723331 us (at most 20) at {c} ramp=1e-06; 2 values from 0 to 0.0072333",
     "vout_full_load": "0.898947 V (at least 0.882, at most 0.918) at {c} cload=2e-11 range_high=1 vdd=1.08; 4 values from 0.8989 to 0.8995",
     "vout_light_load": "0.899185 V (at least 0.882, at most 0.918) at {c} cload=2e-11 iload=5e-05 range_high=0; 4 values from 0.89919 to 0.8996",
+    "psr_1mhz_low_range": "-45.2467 dB (at most -30) at {c} cload=2e-10 iload=0.0002 range_high=0 vdd=1.2; 6 values from -55.799 to -45.247",
+    "psr_1mhz_high_range_light": "-46.2011 dB (at most -30) at {c} cload=2e-10 iload=5e-05 range_high=1 vdd=1.2; 4 values from -50.06 to -46.201",
+    "sense_loop_gain": "0.0041 (at most 0.3) at {c} full=0 range_high=0; 4 values from 0.00014 to 0.0041",
+    "isense_accuracy": "2.19359 % (at most 20) at {c} range_high=0; 2 values from 2.1813 to 2.1936",
 }
 
 
@@ -33,6 +37,13 @@ def test_table_takes_the_worst_of_each_row(tmp_path):
     cells = [cell.strip() for cell in line.strip("|").split("|")]
     assert cells == ["sb_hot", "-37.3", "-21.4", "-61.6", "49.8", "56.6", "89.5", "73.0", "11.07", "0.007",
                      "0.8989", "0.8992"]
+
+
+def test_adaptive_table_reads_a_row_with_no_unit(tmp_path):
+    table = crossings.markdown(crossings.read(sweep(tmp_path)), crossings.ADAPTIVE_COLUMNS)
+    line = [row for row in table.splitlines() if row.startswith("| fw_cold ")][0]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells == ["fw_cold", "-45.2", "-46.2", "0.0041", "2.19"]
 
 
 def test_missing_corner_fails(tmp_path):
