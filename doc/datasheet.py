@@ -16,6 +16,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# the corners of the crossing configuration, whose runs the loop table reads too
+CROSSING_CORNERS = ["sb_hot", "fw_cold", "fw_hot", "ss_cold_hv", "ff_hot_lv"]
 DRAWN = ["bias_gen", "ripple_amp", "refbuf", "error_amp"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -112,7 +114,8 @@ class Run:
 
 
 def corner_of(folder_name):
-    found = [corner for corner in CORNERS if folder_name == corner or folder_name.startswith(corner + "_")]
+    found = [corner for corner in CORNERS + CROSSING_CORNERS
+             if folder_name == corner or folder_name.startswith(corner + "_")]
     if not found:
         raise DatasheetError(f"{folder_name}: run folder names no known corner")
     return max(found, key=len)
@@ -310,7 +313,12 @@ LOOP_TEXT = [
 
 LOOP_SOURCE = ("Loop bench, worst over the probes at FB and GATE and over the five locked corners and the five corners "
                "of the crossing configuration, on the extracted core, corner in parentheses. Before: `signoff sim` "
-               "runs at d754753. After: the CI run of 5e15992.")
+               "runs at d754753. After: the CI run of 5e15992. Now: the loop runs of the sign-off and crossing "
+               "folders that this datasheet reads.")
+
+# load resistor of the loop bench's probe files at each load of LOOP_ROWS, and the load capacitances
+LOOP_RESISTORS = {"50 uA": 18000, "200 uA": 4500, "1 mA": 900, "2 mA": 450, "5 mA": 180}
+LOOP_CLOADS = {"20 pF": 2e-11, "200 pF": 2e-10}
 LOOP_ROWS = [
     ["high", "50 uA", "20 pF", "65.3 (ff_hot)", "55.1 (ff_hot)"],
     ["high", "200 uA", "20 pF", "62.3 (ss_cold)", "55.8 (ss_cold)"],
@@ -852,6 +860,26 @@ def plot_psr_frequency(sources, out, plt):
     save(figure, out / "psr_frequency.png")
 
 
+def loop_now(sources):
+    """LOOP_ROWS with the margin of the present circuit, from the loop runs' post.log in the sign-off folders."""
+    folders = list(sources.signoff) + [Path(sources.crossings)]
+    runs = [run for folder in folders for run in read_runs(folder, "loop")]
+    if not runs:
+        raise DatasheetError("no loop run in " + ", ".join(relative(folder) for folder in folders))
+    rows = []
+    for line in LOOP_ROWS:
+        range_name, load, cload = line[:3]
+        chosen = matching(runs, cload=LOOP_CLOADS[cload], range_high=1 if range_name == "high" else 0)
+        margins = []
+        for run in chosen:
+            figures = read_figures(run.folder / "post.log") if (run.folder / "post.log").is_file() else {}
+            for probe in ("fb", "gate"):
+                for value in figures.get(f"pm_{probe}_{LOOP_RESISTORS[load]}_deg", []):
+                    margins.append((value, run.corner))
+        rows.append(line + [f"{number(min(margins)[0])} ({min(margins)[1]})" if margins else MISSING])
+    return rows
+
+
 def plot_loop(sources, out, plt):
     import numpy as np
 
@@ -1036,7 +1064,8 @@ def write(sources, out, with_plots=True):
     text += ["## Loop stability", ""]
     for paragraph in LOOP_TEXT:
         text += [paragraph, ""]
-    text += [table(["Range", "Load", "Load capacitance", "Before (deg)", "After (deg)"], LOOP_ROWS), "", LOOP_SOURCE, ""]
+    text += [table(["Range", "Load", "Load capacitance", "Before (deg)", "After (deg)", "Now (deg)"], loop_now(sources)),
+             "", LOOP_SOURCE, ""]
 
     text += ["## Weak points", ""]
     specs = read_specs(sources.config)

@@ -169,26 +169,26 @@ With one Cc of 5.8 pF and one damping resistor of 3.9 kOhm the worst margin was 
 
 The high range now trades its two ends against each other through the damping resistor. A smaller one raises the margin at the crossing near 150 MHz at 2 mA into 20 pF (50.4 deg at ss_cold_hv) and lowers the lead that the damping zero gives at 1 mA into 200 pF (51.2 deg at ff_hot), so 2.4 kOhm sits where the two meet.
 
-| Range | Load | Load capacitance | Before (deg) | After (deg) |
-|---|---|---|---|---|
-| high | 50 uA | 20 pF | 65.3 (ff_hot) | 55.1 (ff_hot) |
-| high | 200 uA | 20 pF | 62.3 (ss_cold) | 55.8 (ss_cold) |
-| high | 1 mA | 20 pF | 50.9 (ss_cold_hv) | 51.0 (ss_cold) |
-| high | 2 mA | 20 pF | 49.2 (ss_cold_hv) | 50.4 (ss_cold_hv) |
-| high | 5 mA | 20 pF | 53.9 (ss_cold_hv) | 55.7 (ss_cold_hv) |
-| high | 50 uA | 200 pF | 46.4 (ff_cold) | 52.2 (ff_cold) |
-| high | 200 uA | 200 pF | 57.9 (ff_hot) | 52.0 (ff_hot) |
-| high | 1 mA | 200 pF | 62.8 (ff_hot) | 51.2 (ff_hot) |
-| high | 2 mA | 200 pF | 65.6 (ff_hot) | 54.1 (ff_hot) |
-| high | 5 mA | 200 pF | 68.8 (ss_cold_hv) | 60.9 (ff_hot) |
-| low | 50 uA | 20 pF | 53.7 (ff_hot) | 57.5 (ff_hot) |
-| low | 200 uA | 20 pF | 61.0 (ff_hot) | 66.0 (ff_hot) |
-| low | 1 mA | 20 pF | 76.4 (ss_cold_hv) | 71.2 (ss_cold_hv) |
-| low | 50 uA | 200 pF | 51.1 (ff_hot) | 52.0 (ff_hot) |
-| low | 200 uA | 200 pF | 52.9 (ff_hot) | 54.9 (ff_hot) |
-| low | 1 mA | 200 pF | 54.3 (ff_hot) | 57.7 (ff_hot) |
+| Range | Load | Load capacitance | Before (deg) | After (deg) | Now (deg) |
+|---|---|---|---|---|---|
+| high | 50 uA | 20 pF | 65.3 (ff_hot) | 55.1 (ff_hot) | 55.5 (ff_hot) |
+| high | 200 uA | 20 pF | 62.3 (ss_cold) | 55.8 (ss_cold) | 57.7 (ss_cold) |
+| high | 1 mA | 20 pF | 50.9 (ss_cold_hv) | 51.0 (ss_cold) | 53.2 (ss_cold) |
+| high | 2 mA | 20 pF | 49.2 (ss_cold_hv) | 50.4 (ss_cold_hv) | 52.5 (ss_cold_hv) |
+| high | 5 mA | 20 pF | 53.9 (ss_cold_hv) | 55.7 (ss_cold_hv) | 57.9 (ss_cold_hv) |
+| high | 50 uA | 200 pF | 46.4 (ff_cold) | 52.2 (ff_cold) | 51.9 (ff_cold) |
+| high | 200 uA | 200 pF | 57.9 (ff_hot) | 52.0 (ff_hot) | 53.0 (ff_hot) |
+| high | 1 mA | 200 pF | 62.8 (ff_hot) | 51.2 (ff_hot) | 51.8 (ff_hot) |
+| high | 2 mA | 200 pF | 65.6 (ff_hot) | 54.1 (ff_hot) | 54.8 (ff_hot) |
+| high | 5 mA | 200 pF | 68.8 (ss_cold_hv) | 60.9 (ff_hot) | 61.1 (ff_hot) |
+| low | 50 uA | 20 pF | 53.7 (ff_hot) | 57.5 (ff_hot) | 56.6 (ff_hot) |
+| low | 200 uA | 20 pF | 61.0 (ff_hot) | 66.0 (ff_hot) | 65.5 (ff_hot) |
+| low | 1 mA | 20 pF | 76.4 (ss_cold_hv) | 71.2 (ss_cold_hv) | 72.8 (ss_cold_hv) |
+| low | 50 uA | 200 pF | 51.1 (ff_hot) | 52.0 (ff_hot) | 50.5 (ff_hot) |
+| low | 200 uA | 200 pF | 52.9 (ff_hot) | 54.9 (ff_hot) | 52.6 (ff_hot) |
+| low | 1 mA | 200 pF | 54.3 (ff_hot) | 57.7 (ff_hot) | 56.7 (ff_hot) |
 
-Loop bench, worst over the probes at FB and GATE and over the five locked corners and the five corners of the crossing configuration, on the extracted core, corner in parentheses. Before: `signoff sim` runs at d754753. After: the CI run of 5e15992.
+Loop bench, worst over the probes at FB and GATE and over the five locked corners and the five corners of the crossing configuration, on the extracted core, corner in parentheses. Before: `signoff sim` runs at d754753. After: the CI run of 5e15992. Now: the loop runs of the sign-off and crossing folders that this datasheet reads.
 
 ## Weak points
 
