@@ -165,7 +165,12 @@ def read_runs(folder, bench):
             continue
         deck = run / "run.sp" if (run / "run.sp").is_file() else run / "header.spice"
         params = read_params(deck) if deck.is_file() else {}
-        runs.append(Run(bench, corner_of(run.name), params, read_figures(log), run, netlist_source(run / "cells.spice")))
+        figures = read_figures(log)
+        # a bench with a post step (the loop benches) prints its figures to post.log
+        if (run / "post.log").is_file():
+            for name, values in read_figures(run / "post.log").items():
+                figures.setdefault(name, []).extend(values)
+        runs.append(Run(bench, corner_of(run.name), params, figures, run, netlist_source(run / "cells.spice")))
     return runs
 
 
@@ -796,9 +801,8 @@ def plot_psr(sources, out, plt):
     save(figure, out / "psr.png")
 
 
-def plot_psr_load(sources, out, plt):
+def plot_psr_load(found, out, plt):
     """PSR at 1 MHz against load in both ranges, adaptive (solid) and floor alone (dashed), worst corner and tt thin."""
-    found, _ = read_psr_load(sources)
     figure, axes = small_figure(plt, 3.0)
     for (name, _, _, _), colour in zip(PSR_LOAD, ("tab:blue", "tab:orange")):
         for (kind, bench), style in zip(PSR_KINDS, ("-", "--")):
@@ -861,7 +865,7 @@ def plot_psr_frequency(sources, out, plt):
 
 
 def loop_now(sources):
-    """LOOP_ROWS with the margin of the present circuit, from the loop runs' post.log in the sign-off folders."""
+    """LOOP_ROWS with the margin of the present circuit, from the loop runs in the sign-off folders."""
     folders = list(sources.signoff) + [Path(sources.crossings)]
     runs = [run for folder in folders for run in read_runs(folder, "loop")]
     if not runs:
@@ -870,13 +874,13 @@ def loop_now(sources):
     for line in LOOP_ROWS:
         range_name, load, cload = line[:3]
         chosen = matching(runs, cload=LOOP_CLOADS[cload], range_high=1 if range_name == "high" else 0)
-        margins = []
-        for run in chosen:
-            figures = read_figures(run.folder / "post.log") if (run.folder / "post.log").is_file() else {}
-            for probe in ("fb", "gate"):
-                for value in figures.get(f"pm_{probe}_{LOOP_RESISTORS[load]}_deg", []):
-                    margins.append((value, run.corner))
-        rows.append(line + [f"{number(min(margins)[0])} ({min(margins)[1]})" if margins else MISSING])
+        margins = [(value, run.corner) for run in chosen for probe in ("fb", "gate")
+                   for value in run.figures.get(f"pm_{probe}_{LOOP_RESISTORS[load]}_deg", [])]
+        if margins:
+            margin, corner = min(margins)
+            rows.append(line + [f"{number(margin)} ({corner})"])
+        else:
+            rows.append(line + [MISSING])
     return rows
 
 
@@ -947,14 +951,14 @@ def pyplot():
 def psr_plots(sources, out):
     """The two PSR plots over load and frequency, from the make datasheet runs alone."""
     plt = pyplot()
-    plot_psr_load(sources, out, plt)
+    plot_psr_load(read_psr_load(sources)[0], out, plt)
     plot_psr_frequency(sources, out, plt)
 
 
-def plots(sources, out):
+def plots(sources, out, over_load):
     plt = pyplot()
     plot_psr(sources, out, plt)
-    plot_psr_load(sources, out, plt)
+    plot_psr_load(over_load, out, plt)
     plot_psr_frequency(sources, out, plt)
     result = plot_loop(sources, out, plt)
     plot_transient(sources, out, plt)
@@ -969,7 +973,7 @@ def write(sources, out, with_plots=True):
     further, found = further_rows(sources, values)
     loads, load_source = load_table(sources)
     over_load, over_load_runs = read_psr_load(sources)
-    loop_case = plots(sources, out) if with_plots else None
+    loop_case = plots(sources, out, over_load) if with_plots else None
     quiet = found.get("PSR at 10 MHz, injection held quiet")
     quiet_note = ""
     if quiet is not None and quiet.typical is not None:
