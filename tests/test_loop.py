@@ -62,18 +62,23 @@ def test_two_crossings_give_the_worst():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_over_files_in_both_orders(tmp_path, capsys, order):
     cases = [poles(FREQUENCY, 1000, 1e3, 1e6), poles(FREQUENCY, 1000, 1e3, 3e5)]
-    names = []
-    for k in order:
-        path = tmp_path / f"loop_case{k}.txt"
-        write_probe(path, FREQUENCY, cases[k])
-        names.append(str(path))
-    assert loop.main(names) == 0
+    assert loop.main(write_cases(tmp_path, cases, order)) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     margins = [loop.worst_margin(FREQUENCY, gain) for gain in cases]
     assert margins[0] > margins[1] + 10
     assert float(printed["pm_deg"]) == pytest.approx(min(margins), abs=1e-3)
     # 1000 at DC, less the first pole's share at the lowest frequency of 1 Hz
     assert float(printed["gain_case0_db"]) == pytest.approx(60.0, abs=0.01)
+
+
+def write_cases(folder, cases, order):
+    """Probe files loop_case0.txt, loop_case1.txt, ... written in the given order; their names in that order."""
+    names = []
+    for k in order:
+        path = folder / f"loop_case{k}.txt"
+        write_probe(path, FREQUENCY, cases[k])
+        names.append(str(path))
+    return names
 
 
 def write_probe(path, frequency, gain):
@@ -173,12 +178,7 @@ def test_peak_of_a_plain_pole_is_its_dc_gain():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_peak_over_files_is_the_largest_in_both_orders(tmp_path, capsys, order):
     cases = [resonance(FREQUENCY, 0.05, 3e6, 0.5), resonance(FREQUENCY, 0.05, 3e6, 0.05)]
-    names = []
-    for k in order:
-        path = tmp_path / f"loop_case{k}.txt"
-        write_probe(path, FREQUENCY, cases[k])
-        names.append(str(path))
-    assert loop.main(["--peak"] + names) == 0
+    assert loop.main(["--peak"] + write_cases(tmp_path, cases, order)) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     peaks = [loop.peak(FREQUENCY, gain)[0] for gain in cases]
     assert peaks[1] > 5 * peaks[0]
