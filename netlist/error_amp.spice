@@ -78,7 +78,7 @@ XF1 VSS FOLD_IN SHIFT_IN SHIFT_IN sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p 
 XF2 VSS FOLD_OUT SHIFT_OUT SHIFT_OUT sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * The amplifiers are long and narrow for VGS rather than gm: 1.25 uA at W/L 1.1u/16u puts
 * the fold nodes at 0.19 V (tt), 0.17 V (ss 0 C) and 0.28 V (105 C). Loads and amplifiers have
-* four times the area of 2u/2u and 0.55u/8u at the same W/L, which halves their offset at FB.
+* four times the area of 2u/2u and 0.55u/8u at the same W/L, which halves each one's VT spread.
 XBL1 BOOST_IN_DRIVE PBIAS VIN VIN sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBL2 BOOST_OUT_DRIVE PBIAS VIN VIN sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XB1 BOOST_IN_DRIVE SHIFT_IN VSS VSS sg13_lv_nmos w=1.1u l=16u as=0.374p ad=0.374p ps=2.88u pd=2.88u
