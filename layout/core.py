@@ -761,7 +761,7 @@ def draw_error_amp():
                   "SINK_LEG_IN", "SINK_OUT_A1", "SINK_IN_A1", "SINK_OUT_B1", "BOOST_IN_DRIVE", "SINK_IN_B1",
                   "SINK_OUT_A2", "BOOST_OUT_DRIVE", "SINK_IN_A2", "SINK_OUT_B2", "SINK_IN_B2", "SINK_ON", "TAIL_ON",
                   "DAMP", "DMID", "CC_SW", "RANGE_LOW", "VOUT", "RANGE_HIGH", "SHIFT_IN", "SHIFT_OUT", "PBIAS",
-                  "VIN", "TAIL_LEG", "TAIL", "FB", "VBUF", "BIAS_OK", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
+                  "VIN", "TAIL_LEG", "TAIL", "FB", "VBUF", "BIAS_OK", "DISCHARGE", "MIRROR", "PCAS", "LOAD_IN", "LOAD_OUT", "NCAS"]
     ports = ["VBUF", "FB", "GATE", "VOUT", "RANGE_HIGH", "BIAS_OK", "PBIAS", "NBIAS", "NCAS", "PCAS",
              "BOOST_IN_DRIVE", "BOOST_IN_GATE", "BOOST_OUT_DRIVE", "BOOST_OUT_GATE"]
 
@@ -778,7 +778,7 @@ def draw_error_amp():
     # The soft-switch MOS capacitors are drawn as one finger each, which halves their length in the row.
     switch_fingers = split("XSC", 1) + split("XTC", 1) + split("XRI1") + split("XB1") + split("XB2")
     cascode_fingers = (split("XSS1") + split("XSS2") + split("XC1") + split("XC2") + split("XCS") + split("XCSG")
-                       + split("XDSN"))
+                       + split("XDSN") + split("XDN") + split("XDV"))
 
     # PMOS wells, left to right
     wells = [
@@ -788,7 +788,7 @@ def draw_error_amp():
         ("SHIFT_IN", split("XF1")),
         ("SHIFT_OUT", split("XF2")),
         ("TAIL", common_centroid(devices, "XM1", "XM2", "TAIL")),
-        ("VIN", split("XLC1") + split("XLC2") + split("XOFF") + split("XDSP")),
+        ("VIN", split("XLC1") + split("XLC2") + split("XOFF") + split("XDSP") + split("XDP")),
     ]
 
     # rhigh banks with both ends up, units as long as the NMOS row is tall
