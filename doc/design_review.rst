@@ -18,6 +18,9 @@ Findings 15 to 20 come from the review of the plan for the adaptive buffer bias.
 from diagnostic runs on the extracted core at the commit named in each row, and the README gives the
 CI run's figures for the same rows.
 
+Finding 21 comes from the review of the plan for protection, start-up and the drawn power stage. Its
+figures come from diagnostic runs on the extracted core at the commit named in the row.
+
 Figures in findings 10 to 14, B3 and B4 come from the CI run of 2026-12-24 on the extracted core
 (``signoff run`` of ``signoff/rapsrc.toml``, ``signoff/crossings.toml`` and ``signoff/core.toml``),
 or from diagnostic runs of the same day where the row says so. The crossing corners are defined in
@@ -275,3 +278,13 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        slice first read up to 36% under (ss_hot), so its cascode was corrected
        (``doc/failures/pass_device-sense-cascode.md``). It now reads 6.2% at worst from 500 uA to the
        top (ff_hot, high range, 500 uA), and the new row isense_accuracy holds it at 20%.
+   * - 21
+     - high
+     - Off state at ff, 105 C, 1.32 V: with IBIAS at zero VOUT rests at 136 mV against 50 mV (73 mV at
+       sf 105 C, 30 mV at tt 105 C), with 3.2 uA from VIN. The five segments at VSG 0 leak about
+       1.4 uA into the divider's 100 kOhm, and the bleeder has no bias then.
+     - An NMOS from VOUT to VSS in error_amp (XDV), driven by an inverter of BIAS_OK that runs from
+       VIN, on while BIAS_OK is low (``doc/failures/error_amp-off-state-leakage.md``).
+     - off_state at the five corners, both ranges, 20 and 200 pF, commit d1b9854: vout_off reads
+       3.20 mV at worst (ff_hot, low range) and iin_off 0.075 uA at tt. At sf, 105 C, 1.32 V it reads
+       1.41 mV. The rows vout_off and iin_off hold it.

@@ -102,11 +102,11 @@ The drawing with the single tail device XMT kept the buffer's margin: buffer_pm 
 
 ## error_amp
 
-error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row along a channel of 39 tracks. Its four MIM capacitors sit at the two ends, so the rows stay short enough for the folding nodes and the output to be wired in one place.
+error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row along a channel of 42 tracks. Its four MIM capacitors sit at the two ends, so the rows stay short enough for the folding nodes and the output to be wired in one place.
 
 | Item | Value |
 |---|---|
-| Size | 562.52 x 63.80 um (35889 um2) |
+| Size | 566.31 x 63.80 um (36131 um2) |
 | Input pair | XM1 and XM2 as ABBA ABBA ABBA ABBA with a TAIL dummy at each end, in their own n-well on TAIL |
 | Folding sinks | every series stage ABBA. The high-range legs (XS1B, XS2B) run from a VSS dummy to the main legs, and the main legs (XS1A, XS2A) sit between two VSS dummies |
 | Load mirror | XL1 and XL2 as ABBA with a VIN dummy at each end, followed by XLC1 and XLC2 side by side |
@@ -114,10 +114,11 @@ error_amp keeps the plan of the other blocks, with one NMOS row and one PMOS row
 | Resistors | XSR and XTR as 32 rhigh units of 9.375 um each, XRD1 and XRD2 in one piece each, turned side by side at the end of the NMOS row |
 | Capacitors | XBC1 and XBC2 at the left end over the rhigh banks, bottom plates on the VSS ring. XCC right of the output end, then the high range's share XCC2 on CC_SW, both bottom plates on VOUT, then XCD with its bottom plate on the VIN bus |
 | Range switches | XCS and XDSN after the output cascodes in the NMOS row, XDSP after XOFF in the last VIN well |
+| Off-state discharge | XDN and XDV after XDSN in the NMOS row, XDP after XDSP in the last VIN well, their DISCHARGE track between BIAS_OK and MIRROR |
 
 The main sinks have three fingers a side in the netlist. They are drawn as two fingers of 7.125 um, which keeps the width and makes ABBA possible. The MOS capacitors XSC and XTC are drawn as one finger of 10 um each. LVS accepts both.
 
-The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2, XCS, XDSN, XDSP and XOFF) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
+The L 0.13 um devices (XRI1, XRI2, XTS, XSS1, XSS2, XCS, XDSN, XDSP, XOFF and XDV) are too short for three stubs side by side, so their gate contact sits on a poly tab past the drain. The two VIN wells are joined by a Metal1 bus above the tie strips, which also reaches the bottom plate of XCD.
 
 The track order puts GATE, FOLD_OUT, FOLD_IN and the cascode gates next to the NMOS row, and the load nets, PCAS, FB and VBUF next to the PMOS row. A GATE stub then never runs for long beside the gate or source stub of the same cascode. The booster outputs BOOST_IN_DRIVE and BOOST_OUT_DRIVE run between sink tracks, which only begin where the booster tracks end, so neither sees PBIAS or VIN beside it. Ports are labelled at the first tap of their track rather than at the left edge, so GATE, FB and VBUF carry no extra wire.
 
@@ -132,6 +133,8 @@ The first draft had GATE in the middle of the channel and the booster outputs ne
 | NCAS | Metal2 | a short piece of its own track, since nothing inside uses it |
 
 Magic extracts 1098 fF of wiring in the whole cell (signoff run of signoff/core.toml, pex). FOLD_OUT carries 82 fF in all, of which 29 fF is to VSS and about 8 fF each to BOOST_OUT_GATE, GATE and VBUF. GATE carries 44 fF, mostly to PCAS, LOAD_OUT, FOLD_OUT and VSS.
+
+The off-state discharge adds 6.6 fF of wiring on DISCHARGE (`signoff extract signoff/core.toml error_amp`), 3.2 fF of it to the BIAS_OK track beside it and 1.2 fF to VOUT. Whenever the regulator runs, DISCHARGE sits at VSS, so these are fixed loads on VOUT and BIAS_OK.
 
 The rows below come from the CI run of a685e40, with all four drawn cells extracted, and give the worst value at each corner named. Before the compensation switched with the range, the same loop row read 46.4 deg at ff_cold and the PSR row -34.3 dB at ff_hot (47.4 deg and -35.0 dB on the schematic).
 
