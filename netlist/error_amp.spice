@@ -118,6 +118,7 @@ XOFF GATE BIAS_OK VIN VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * While BIAS_OK is low the five segments still leak 1.4 uA at ff 105 C, and the divider alone would
 * turn that into 136 mV on VOUT. XDV is on from VIN through an inverter that needs no bias, 2.4 kOhm
 * at ss 105 C, so 3 uA stays under 10 mV. At VGS 0 and VOUT 0.9 V it leaks 1.3 nA at ff 105 C.
+* the inverter is small and at L 0.5u like bias_gen's, 0.3 um2 of gate on BIAS_OK
 XDN DISCHARGE BIAS_OK VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDP DISCHARGE BIAS_OK VIN VIN sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDV VOUT DISCHARGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
