@@ -3,22 +3,29 @@
 .include netlist/rapsrc.spice
 
 .param iload=5e-3 ramp=1u
+* 50 us past the ramp's end shows the 40 us of the start-up row with 10 us to spare. A ramp of
+* 100 us moves VIN by 0.6 mV in 50 ns, so its run takes steps of up to 50 ns.
+.param stop={ramp + 50u} tmax={ramp > 20u ? 50n : 20n}
 
 Vsup sup 0 pwl(0 0 {ramp} {vdd})
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range rapsrc
+
+.tran 5n {stop} 0 {tmax}
 
 * the start-up time is the last instant at which VOUT is outside 0.9 V +-2%
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin)
-tran 5n 20u
+run
 wrdata startup.txt v(vin) v(vout)
 let outside = abs(v(vout) - 0.9) gt 0.018
 let startup_us = vecmax(time * outside) * 1e6
-meas tran vout_final avg v(vout) from=19u to=20u
-meas tran vout_peak max v(vout) from=0 to=20u
+let end = time[length(time) - 1]
+let last = end - 1e-6
+meas tran vout_final avg v(vout) from=$&last to=$&end
+meas tran vout_peak max v(vout)
 echo "startup_us = $&startup_us"
 echo "vout_final = $&vout_final"
 echo "vout_peak = $&vout_peak"

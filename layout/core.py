@@ -484,16 +484,18 @@ def draw_refbuf():
     sketch = Sketch("refbuf")
 
     track_nets = ["VSS", "VNS", "N1", "N2", "INJ", "VNC", "VBUF", "VPC", "P2", "P1", "FB", "VREF", "RANGE_HIGH",
-                  "RANGE_LOW", "TAIL_HIGH", "TAIL", "NADP", "PBIAS", "VIN"]
-    ports = ["VREF", "INJ", "VBUF", "FB", "PBIAS", "NADP", "RANGE_HIGH"]
+                  "RANGE_LOW", "TAIL_HIGH", "TAIL", "NADP", "PBIAS", "BIAS_OK", "HOLD", "RAMP", "VIN"]
+    ports = ["VREF", "INJ", "VBUF", "FB", "PBIAS", "NADP", "RANGE_HIGH", "BIAS_OK"]
 
     # rows, the pair and the mirror common-centroid, the cascodes side by side
     nmos_fingers = (common_centroid(devices, "XMN3", "XMN4", "VSS") + fingers(devices, "XMN5")
-                    + fingers(devices, "XMN6") + fingers(devices, "XMB1") + fingers(devices, "XRI"))
+                    + fingers(devices, "XMN6") + fingers(devices, "XMB1") + fingers(devices, "XRI")
+                    + fingers(devices, "XSN") + fingers(devices, "XSR"))
     supply_fingers = (mirrored(devices, ["XMT", "XMTH", "XMA", "XMAH"], "VIN") + fingers(devices, "XTS")
-                      + fingers(devices, "XRP") + fingers(devices, "XMB0"))
+                      + fingers(devices, "XRP") + fingers(devices, "XMB0") + fingers(devices, "XSP")
+                      + fingers(devices, "XSC"))
     tail_fingers = (common_centroid(devices, "XM1", "XM2", "TAIL") + fingers(devices, "XMC1")
-                    + fingers(devices, "XMC2"))
+                    + fingers(devices, "XMC2") + fingers(devices, "XMS"))
 
     # An even unit count puts both ends of each resistor and the VPC joint at the top of the bank.
     units = {name: 2 * max(1, round(um(devices[name][2]["l"]) / (2 * RES_UNIT))) for name in ("XRB1", "XRB2")}
@@ -538,13 +540,29 @@ def draw_refbuf():
         sketch.rise((pad[0] + pad[1]) / 2, pad[4], net)
     bank_right = bank_x + (units["XRB1"] + units["XRB2"]) * RES_PITCH
 
-    # XCL on the right ring, over the end of the bank
-    # The via stack to the top plate is as wide as two tracks, so the VBUF track's neighbours must end before it.
+    # XCR right of the rows, its bottom plate on the lower ring
+    # A via stack to a top plate is as wide as two tracks, so the neighbours of its track must end before it.
+    params = devices["XCR"][2]
+    ramp = sketch.tracks["RAMP"]
+    index = track_nets.index("RAMP")
+    neighbours = [tap for net in track_nets[index - 1:index + 2:2] for tap in sketch.taps.get(net, [])]
+    ramp_x = max([tail_right + 0.4] + [tap + 1.0 for tap in neighbours])
+    plate_via(sketch, "Metal2", "TopMetal1", ramp_x, ramp, 2, 2)
+    sketch.taps["RAMP"].append(ramp_x)
+    side = um(params["w"]) + 1.2
+    layer_box = sketch.device("cmim", {"w": params["w"], "l": params["l"]}, ramp_x + 0.95, 0, anchor="m5")
+    top_plate, bottom_plate = layer_box("tm1"), layer_box("m5")
+    sketch.box("tm1", ramp_x - 0.82, ramp - 0.82, top_plate.left + 1.0, ramp + 0.82)
+    for step in range(4):
+        plate_via(sketch, "Metal1", "Metal5", snap(ramp_x + 0.95 + 3 + step * (side - 6) / 3), RING / 2, 3, 1)
+
+    # XCL on the right ring, over the end of the bank, reached by the VBUF track under XCR
+    # The VBUF stack keeps TopMetal1's 1.64 um from XCR's top plate.
     params = devices["XCL"][2]
     vbuf = sketch.tracks["VBUF"]
     index = track_nets.index("VBUF")
     neighbours = [tap for net in track_nets[index - 1:index + 2:2] for tap in sketch.taps.get(net, [])]
-    stack_x = max([tail_right + 0.4] + [tap + 1.0 for tap in neighbours])
+    stack_x = max([bottom_plate.right + 1.9] + [tap + 1.0 for tap in neighbours])
     sketch.device("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
                   stack_x - 0.82, vbuf - 0.82)
     sketch.taps["VBUF"].append(stack_x)

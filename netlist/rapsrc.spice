@@ -8,7 +8,7 @@
 
 XBIAS VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR_GEN BIAS_OK CASCODE_DRIVE CASCODE_GATE ISENSE_GEN NADP bias_gen
 XRIPPLE VIN VSS VBR_AMP NBIAS PCAS INJ ripple_amp
-XBUF VIN VSS VREF INJ VBUF BUF_FB PBIAS NADP RANGE_HIGH refbuf
+XBUF VIN VSS VREF INJ VBUF BUF_FB PBIAS NADP RANGE_HIGH BIAS_OK refbuf
 XEA VIN VSS VBUF FB_EA GATE_EA VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS
 + BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE error_amp
 XPASS VIN_PASS VSS GATE_SEG VOUT_PASS RANGE_HIGH NBIAS ISENSE_PASS pass_device

@@ -1,5 +1,5 @@
 * refbuf
-.subckt refbuf VIN VSS VREF INJ VBUF FB PBIAS NADP RANGE_HIGH
+.subckt refbuf VIN VSS VREF INJ VBUF FB PBIAS NADP RANGE_HIGH BIAS_OK
 
 * tail
 * 1u/2u fingers: 16 from PBIAS at 0.67 uA (gm/ID 10 at L 2u), 10.7 uA as before, and 16 from NADP
@@ -22,6 +22,18 @@ XTS TAIL RANGE_LOW TAIL_HIGH VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=
 * so gm and the injection stay where they were tuned; 0.25 uA/um at L 1.5u
 XM1 P1 VREF TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 XM2 P2 FB TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+
+* soft start
+* XMS beside XM1 takes the tail while RAMP is under VREF, so VBUF follows RAMP up to VREF. RAMP is
+* held at VSS while BIAS_OK is low and then charged from PBIAS, and it ends at VIN with XMS off.
+* a copy of XM1, so VBUF meets VREF with no offset where the two gates cross
+XMS P1 RAMP TAIL TAIL sg13_lv_pmos w=24u l=1.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* long and narrow for a small current from PBIAS: VBUF reaches VREF 6 to 17 us after BIAS_OK
+XSC RAMP PBIAS VIN VIN sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCR RAMP VSS cap_cmim w=23u l=23u
+XSR RAMP HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSN HOLD BIAS_OK VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSP HOLD BIAS_OK VIN VIN sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pmos cascodes
 * wide for a low VSG, so P1 and P2 sit 0.2 V under TAIL, past gm/ID 20 at L 0.5u (0.34 uA/um)
