@@ -23,7 +23,7 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 |---|---|
 | bias_gen | mirrors IBIAS into NBIAS, PBIAS and the cascode biases, referred to VIN on the PMOS side, and makes VBR (a PMOS diode on a regulated-cascode sink, filtered by the ripple amplifier's cmim) and BIAS_OK, with its own start-up. With the drawn core VBR tracks VIN up to 8.6 MHz at tt, 6.8 MHz at ss_hot and 10.2 MHz at ff_cold (bias_dc). It also turns ISENSE into NADP for the adaptive buffer bias: a fixed current from PBIAS less about 0.18 of ISENSE, filtered near 170 kHz, so NADP is largest at light load and reaches nothing above about 6.5 uA of ISENSE |
 | ripple_amp | a cascoded stack of L 0.5u PMOS fingers like the VBR diode on VIN minus VBR, with a one-finger replica whose current returns four times over out of INJ through long NMOS devices. The return's corner is the diode's gm against an NMOS capacitor, about 0.45 MHz |
-| refbuf | unity-gain telescopic buffer with a PMOS pair, a balanced cascoded NMOS mirror and INJ at the diode node. Its tail has fixed fingers on PBIAS and adaptive fingers on NADP, and a share of both (6 of 16 fingers) that the low range switches off, so the injection at VBUF follows load and range |
+| refbuf | unity-gain telescopic buffer with a PMOS pair, a balanced cascoded NMOS mirror and INJ at the diode node. Its tail has fixed fingers on PBIAS and adaptive fingers on NADP, and a share of both (6 of 16 fingers) that the low range switches off, so the injection at VBUF follows load and range. A soft start holds VBUF near 0 V until BIAS_OK and then ramps it to VREF in 6 to 17 us, through a third PMOS beside the VREF device that is off once the ramp is past VREF |
 | error_amp | folded cascode with a PMOS pair, gain-boosted NMOS cascodes, Cc from VOUT into the fold node and a damping network of 1.8 pF from GATE to VIN, both switched with the range (8.0 pF and 2.4 kOhm in the high range, 5.8 pF and 4.8 kOhm in the low range), range legs switched in series, and a hold-off of GATE while BIAS_OK is low |
 | pass_device | five 64 um sg13_lv_pmos segments, four of them switched in over about 1 us by RANGE_HIGH, a leakage-tracking bleeder, and a sense slice (one 1 um finger beside segment 1, its drain held at VOUT by a cascode) whose current ISENSE is the pass device's current over 64 per segment on |
 | divider | three 33.4 kOhm rppd units with end dummies, FB = VOUT / 3 |

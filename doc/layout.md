@@ -81,14 +81,15 @@ PSR at 1 MHz in dB, bench psr at 5 mA, VIN 1.2 V and 200 pF, with `--samples 0` 
 
 | Item | Value |
 |---|---|
-| Size | 179.96 x 30.79 um (5541 um2) |
+| Size | 229.25 x 32.05 um (7348 um2) |
 | Matching | the pair XM1/XM2 and the mirror XMN3/XMN4 as ABBA ABBA with one dummy finger at each end, tied to TAIL and VSS |
 | Tail | XMT, XMTH, XMA and XMAH as 32 fingers of 1u/2u in one row, mirror-symmetric about its middle, with a dummy on VIN at each end |
 | Range switch | XRI in the NMOS row, XTS and XRP after the tail row in the VIN well |
-| Wells | one n-well on VIN for the tail row, the range switch and XMB0, one on TAIL for the pair and its cascodes, so VIN stays off the signal wells |
+| Soft start | XMS after the cascodes in the TAIL well, XSP and XSC at the end of the VIN row, XSN and XSR at the end of the NMOS row |
+| Wells | one n-well on VIN for the tail row, the range switch, XMB0 and the soft start's PMOS on VIN, one on TAIL for the pair, its cascodes and XMS, so VIN stays off the signal wells |
 | Resistors | XRB1 and XRB2 as an even number of rppd units each, so both ends and the VPC joint sit at the top of the bank |
-| Output capacitor | XCL on the right side of the ring, its top plate reached from the VBUF track through a Metal2 to TopMetal1 stack |
-| Ports | VIN and VSS on Metal1, VREF, INJ, VBUF, FB, PBIAS, NADP and RANGE_HIGH on Metal2 tracks at the left edge |
+| Capacitors | XCR right of the rows, with its bottom plate on the lower ring and its top plate on the RAMP track. XCL on the right side of the ring, with its top plate on the VBUF track, which runs on under XCR. Each top plate is reached through a Metal2 to TopMetal1 stack |
+| Ports | VIN and VSS on Metal1, VREF, INJ, VBUF, FB, PBIAS, NADP, RANGE_HIGH and BIAS_OK on Metal2 tracks at the left edge |
 
 In the left half of the tail row each device's fingers are spread evenly over the half, and the right half repeats it in reverse, so the four devices share one centroid at the middle of the row:
 
@@ -96,7 +97,7 @@ In the left half of the tail row each device's fingers are spread evenly over th
 D T A Th Ah T A T Th A Ah T A Th Ah T A | A T Ah Th A T Ah A Th T A T Ah Th A T D
 ```
 
-T and A are single fingers of XMT and XMA, Th and Ah of XMTH and XMAH, and D the VIN dummies. The dummy gates reach VIN through a track of their own, which the VIN strip feeds at the left end of the well. At 3.28 um a finger the row sets the width of the cell, so the NMOS row, the resistor bank and XCL keep their places under its left part and at the right end.
+T and A are single fingers of XMT and XMA, Th and Ah of XMTH and XMAH, and D the VIN dummies. The dummy gates reach VIN through a track of their own, which the VIN strip feeds at the left end of the well. At 3.28 um a finger the row is the longest in the cell, so the NMOS row and the resistor bank sit under its left part, and XCR and XCL at the right end.
 
 The drawing with the single tail device XMT kept the buffer's margin: buffer_pm read 54.4, 57.3 and 52.9 degrees at tt, ss_hot and ff_cold on the extracted netlist (`signoff run signoff/core.toml`, 2026-12-24), against 55.0, 57.9 and 53.5 on the schematic. The present drawing, with the adaptive tail and the larger pair, keeps 51.2, 54.9 and 49.0 degrees at tt, ss_hot and ff_cold (`signoff run signoff/core.toml` in the CI run of a685e40). Its row asks for 45 degrees.
 

@@ -6,7 +6,7 @@ The leaves follow the block table of the rapsrc architecture (section Blocks) wi
 |---|---|---|---|
 | bias_gen | VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR BIAS_OK CASCODE_DRIVE CASCODE_GATE ISENSE NADP | CASCODE_DRIVE, CASCODE_GATE, ISENSE, NADP | The regulated cascode under VBR is a feedback loop. Its amplifier output (DRIVE) reaches the cascode gate (GATE) outside the block. ISENSE comes in from the pass device's slice, and NADP goes out to the adaptive fingers of the refbuf tail. |
 | ripple_amp | VIN VSS VBR NBIAS PCAS INJ | PCAS | The ripple transconductor is cascoded from VIN, so the drain does not move with VIN and no flat term reaches INJ at DC. |
-| refbuf | VIN VSS VREF INJ VBUF FB PBIAS NADP RANGE_HIGH | FB, NADP, RANGE_HIGH | FB is the buffer's inverting input. The product ties it to VBUF, and buffer_loop opens the buffer's loop there. NADP biases the tail's adaptive fingers, and RANGE_HIGH switches the tail's share. |
+| refbuf | VIN VSS VREF INJ VBUF FB PBIAS NADP RANGE_HIGH BIAS_OK | FB, NADP, RANGE_HIGH, BIAS_OK | FB is the buffer's inverting input. The product ties it to VBUF, and buffer_loop opens the buffer's loop there. NADP biases the tail's adaptive fingers, and RANGE_HIGH switches the tail's share. BIAS_OK holds the soft start's ramp at VSS while it is low and starts it when it rises. |
 | error_amp | VIN VSS VBUF FB GATE VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE | four BOOST pins | Each gain-boost amplifier drives its cascode gate through a port pair, so inner_loops can open both booster loops. NCAS stays unconnected inside because both NMOS cascodes have their own boosters. |
 | pass_device | VIN VSS GATE VOUT RANGE_HIGH NBIAS ISENSE | VSS, NBIAS, ISENSE | The range inverters need ground, and the leakage bleeder needs a 5 uA sink for its 0.2 V reference drop. ISENSE is the sense slice's current, into bias_gen's diode. |
 
