@@ -33,6 +33,6 @@ VOUT now rises with VBUF and reaches 0.9 V +-2% 7.4 to 20.2 us after the start o
 | startup_time_fast_ramp (us) | 12.6 / 12.6 | 17.8 / 17.8 | 20.2 / 20.2 | 7.7 / 7.7 | 11.6 / 11.6 |
 | startup_time_fast_ramp_low_range (us) | 12.3 / 12.2 | 17.3 / 17.3 | 19.7 / 19.7 | 7.4 / 7.4 | 11.6 / 11.6 |
 
-These come from `signoff sim signoff/rapsrc.toml startup_time --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` with refbuf drawn and extracted (`--out build/scratch/rows_startup_time`). The peak after a 100 us ramp is the same as before the soft start (0.9145 V at tt in both): there BIAS_OK rises while VIN is still well below its final value, and the small overshoot comes from VIN's last rise, not from the reference.
+These come from `signoff sim signoff/rapsrc.toml startup_time --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` with refbuf drawn and extracted (`--out build/scratch/rows_startup_time`). The enable, with IBIAS arriving 20 us after VIN, now peaks at 0.8980 to 0.8994 V over the five corners at 20 and 200 pF (enable_peak), where it reached 0.922 V at tt and 20 pF before, and late_ibias reads 0.8994 V at worst against 0.974 V (ss_cold) in the CI run of a685e40 (`signoff sim signoff/rapsrc.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, `--out build/scratch/rows_startup`, and `--out build/scratch/before_enable` on the checkout of 628cdcf). The peak after a 100 us ramp is the same as before the soft start (0.9145 V at tt in both): there BIAS_OK rises while VIN is still well below its final value, and the small overshoot comes from VIN's last rise, not from the reference.
 
 The ramp is set by XSC's current, which varies most over the corners: in the scratch deck VBUF reaches 0.29 V 6.1 us (ff_cold) to 16.7 us (ss_hot) after BIAS_OK (`--out build/scratch/probe_soft_c23`), inside the 5 to 20 us set for the soft start. XMS is a copy of XM1 so that VBUF meets VREF with no offset where the two gates cross. With the schematic refbuf at ff_cold, a half-size XMS gave a buffer margin of 46.9 deg and the full size 47.4 deg, against 46.6 deg with no XMS (`signoff sim build/soft/rapsrc.toml buffer_loop --corner ff_cold`, a scratch configuration without refbuf's layout key, `--out build/scratch/bl_ms12`, `bl_ms24`, `bl_nms`), so the extra drain at P1 costs no margin.
