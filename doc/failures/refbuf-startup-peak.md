@@ -36,3 +36,22 @@ VOUT now rises with VBUF and reaches 0.9 V +-2% 7.4 to 20.2 us after the start o
 These come from `signoff sim signoff/rapsrc.toml startup_time --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` with refbuf drawn and extracted (`--out build/scratch/rows_startup_time`). The enable, with IBIAS arriving 20 us after VIN, now peaks at 0.8980 to 0.8994 V over the five corners at 20 and 200 pF (enable_peak), where it reached 0.922 V at tt and 20 pF before, and late_ibias reads 0.8994 V at worst against 0.974 V (ss_cold) in the CI run of a685e40 (`signoff sim signoff/rapsrc.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, `--out build/scratch/rows_startup`, and `--out build/scratch/before_enable` on the checkout of 628cdcf). The peak after a 100 us ramp is the same as before the soft start (0.9145 V at tt in both): there BIAS_OK rises while VIN is still well below its final value, and the small overshoot comes from VIN's last rise, not from the reference.
 
 The ramp is set by XSC's current, which varies most over the corners: in the scratch deck VBUF reaches 0.29 V 6.1 us (ff_cold) to 16.7 us (ss_hot) after BIAS_OK (`--out build/scratch/probe_soft_c23`), inside the 5 to 20 us set for the soft start. XMS is a copy of XM1 so that VBUF meets VREF with no offset where the two gates cross. With the schematic refbuf at ff_cold, a half-size XMS gave a buffer margin of 46.9 deg and the full size 47.4 deg, against 46.6 deg with no XMS (`signoff sim build/soft/rapsrc.toml buffer_loop --corner ff_cold`, a scratch configuration without refbuf's layout key, `--out build/scratch/bl_ms12`, `bl_ms24`, `bl_nms`), so the extra drain at P1 costs no margin.
+
+## Other rows with the soft start
+
+Each of these was run once at the corners given, with refbuf drawn and extracted, and compared with the same figure in the CI run of a685e40.
+
+| Row | Corners run | Worst with the soft start | Before |
+|---|---|---|---|
+| buffer_pm | five | 49.56 deg (ff_cold) | 49.02 deg |
+| psr_1mhz | five | -36.95 dB (ss_cold) | -36.86 dB |
+| psr_dc | five | -63.32 dB (ff_hot) | -63.30 dB |
+| psr_1mhz_low_range | five | -31.49 dB (ff_hot, 1 mA, 200 pF) | -31.61 dB |
+| psr_1mhz_high_range_light | five | -40.19 dB (ff_hot, 50 uA, 200 pF) | -41.03 dB |
+| phase_margin_design | tt, ff_hot | 50.50 deg (ff_hot, low range, 200 pF), 55.57 deg at tt | 50.53 deg |
+| vout_full_load | five | 0.8925 V (ff_hot, low range) | 0.8925 V |
+| main | five | 0.8980 V (ff_hot) | 0.8980 V |
+| late_vref | five | 0.9000 V (ff_cold) | 0.9000 V |
+| model_agreement_light | tt | 0.08 dB | |
+
+The runs are in `build/scratch/check_buffer_loop`, `check_psr`, `check_loop`, `check_regulation`, `rows_startup` and `check_model`. The injection at VBUF is where it was: VBUF over VIN at 1 MHz moves by 0.03 to 0.05 dB at every PSR point at tt, ss_cold and ff_hot, against a checkout of 628cdcf (`--out build/scratch/before_psr`). PSR at 1 MHz moves by more, up to 1.8 dB either way at points where the cancellation is deep, because there a small change of the injection is a large change of what is left. vout_mismatch_3sigma misses in the new draw, which has a note of its own.

@@ -1,0 +1,13 @@
+# VOUT under mismatch: the soft start moves the draw
+
+With the soft start in refbuf, vout_mismatch_3sigma (regulation at ss_cold, VIN 1.08 V, 5 mA, 30 samples) reads 0.88064 V at 20 pF and misses its 0.882 V limit. The figure comes from `signoff sim signoff/rapsrc.toml regulation --corner ss_cold --samples 30 --at vdd=1.08 --at range_high=1 --at cload=2e-11,2e-10` with refbuf drawn (`--out build/scratch/check_mismatch`). The locked vout_mismatch row in the same run is met at 0.88246 V.
+
+## Cause
+
+The circuit's spread did not grow. The model bench at the same corner (`signoff sim signoff/rapsrc.toml model --corner ss_cold --at vdd=1.08 --at cload=2e-10 --samples 0`, `--out build/scratch/check_model_sigma`) gives one sigma of 4.98 mV at VOUT, with refbuf's share at 2.82 mV, as before the soft start. XMS is off in regulation and the other new devices do not touch VBUF, so they add nothing to the offset. What changed is the draw: the five new transistors of refbuf and its new capacitor take draws of their own, which moves the draws of every device after them. In the new draw sample 11 reads 0.88246 V, and the 30 samples have a mean of 0.89845 V and a sample sigma of 5.94 mV (5.20 mV without sample 11).
+
+This is the thin margin that the note on the three-sigma row foresaw: the row sat 0.7 sigma from its limit, so any new draw could cross it. The fix has to cut the spread itself. The largest single share is still the refbuf mirror XMN3/XMN4 at INJ, which has to be retuned against the PSR rows if it grows.
+
+## Status
+
+Not fixed. The row misses with the soft start, and read 0.88543 V without it in the CI run of a685e40.
