@@ -52,6 +52,6 @@ Each of these was run once at the corners given, with refbuf drawn and extracted
 | vout_full_load | five | 0.8925 V (ff_hot, low range) | 0.8925 V |
 | main | five | 0.8980 V (ff_hot) | 0.8980 V |
 | late_vref | five | 0.9000 V (ff_cold) | 0.9000 V |
-| model_agreement_light | tt | 0.08 dB | |
+| model_agreement_light | tt | 0.08 dB | not compared |
 
 The runs are in `build/scratch/check_buffer_loop`, `check_psr`, `check_loop`, `check_regulation`, `rows_startup` and `check_model`. The injection at VBUF is where it was: VBUF over VIN at 1 MHz moves by 0.03 to 0.05 dB at every PSR point at tt, ss_cold and ff_hot, against a checkout of 628cdcf (`--out build/scratch/before_psr`). PSR at 1 MHz moves by more, up to 1.8 dB either way at points where the cancellation is deep, because there a small change of the injection is a large change of what is left. vout_mismatch_3sigma misses in the new draw, which has a note of its own.
