@@ -1,8 +1,8 @@
-* rapsrc start-up time and peak, VIN ramp from 0 in 1 us unless ramp is set, 5 mA
+* rapsrc start-up time and peak, VIN ramp from 0 in 1 us unless ramp is set, full load of the range
 .include benches/fixture.inc
 .include netlist/rapsrc.spice
 
-.param iload=5e-3 ramp=1u
+.param iload={range_high > 0.5 ? 5e-3 : 1e-3} ramp=1u
 * 50 us past the ramp's end shows the 40 us of the start-up row with 10 us to spare. A ramp of
 * 100 us moves VIN by 0.6 mV in 50 ns, so its run takes steps of up to 50 ns.
 .param stop={ramp + 50u} tmax={ramp > 20u ? 50n : 20n}
