@@ -189,3 +189,28 @@ def test_psr_plots_say_which_runs_are_missing(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     assert datasheet.main(["--psr-plots", "--datasheet", str(tmp_path), "--out", str(out)]) == 1
+
+
+def protection_run(root, bench, name, params, figures):
+    run = root / "spec" / bench / name
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("".join(f".param {key}={value}\n" for key, value in params.items()))
+    (run / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_protection_rows_worst_at_each_corner(tmp_path, order):
+    cases = [("ss_hot_a", {"range_high": 1}, {"short_ma": 9.1, "short_settle_pct": 3.0}),
+             ("ss_hot_b", {"range_high": 1}, {"short_ma": 11.4, "short_settle_pct": 7.5}),
+             ("tt_a", {"range_high": 0}, {"short_ma": 2.05, "short_settle_pct": 1.0})]
+    for name, params, figures in cases[::order]:
+        protection_run(tmp_path, "short", name, params, figures)
+    sources = datasheet.Sources([tmp_path], tmp_path, tmp_path, tmp_path)
+    rows = {row[0]: row for row in datasheet.protection_rows(sources)}
+    corners = datasheet.CORNERS
+    high = rows["Output current in a short, high range"]
+    assert high[2 + corners.index("ss_hot")] == "9.10 to 11.4"
+    assert high[2 + corners.index("tt")] == datasheet.MISSING
+    assert rows["Output current in a short, low range"][2 + corners.index("tt")] == "2.05"
+    assert rows["VIN current 1 us into a short against 20 us"][2 + corners.index("ss_hot")] == "7.50"
+    assert rows["VOUT in the off state"][2] == datasheet.MISSING
