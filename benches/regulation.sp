@@ -10,7 +10,7 @@ Xdut vin 0 vout vref ibias range rapsrc
 
 .control
 save v(vout) v(vin) v(vref) v(xdut.gate) v(xdut.vbuf)
-tran 10n 10u
+tran 100n 10u
 meas tran vout_min min v(vout) from=8u to=10u
 meas tran vout_max max v(vout) from=8u to=10u
 meas tran gate_v avg v(xdut.gate) from=8u to=10u
