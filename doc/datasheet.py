@@ -284,19 +284,9 @@ FURTHER = [
     ("Quiescent current, low range", "quiescent", "quiescent", "iq_ua", "uA", "50 uA load, 200 pF", {"range_high": 0}),
 ]
 
-# protection and start-up at each corner, from the sign-off runs: label, bench, figure, unit, conditions,
+# start-up and the off state at each corner, from the sign-off runs: label, bench, figure, unit, conditions,
 # parameters that pick the runs, and which end is the worst (the largest, the smallest, or both printed)
 PROTECTION = [
-    ("Output current in a short, high range", "short", "short_ma", "mA", "1 ohm for 20 us from 5 mA, 20 and 200 pF",
-     {"range_high": 1}, "both"),
-    ("Output current in a short, low range", "short", "short_ma", "mA", "1 ohm for 20 us from 1 mA, 20 and 200 pF",
-     {"range_high": 0}, "both"),
-    ("VIN current 1 us into a short against 20 us", "short", "short_settle_pct", "%", "both ranges", {}, "max"),
-    ("Current-limit loop phase margin", "limit_loop", "pm_deg", "deg",
-     "in a short and at the overload that leaves 0.45 V, both ranges, 20 and 200 pF", {}, "min"),
-    ("VOUT peak after a 10 us short is released", "release", "release_peak", "V",
-     "into full load and into 50 uA, both ranges, 20 and 200 pF", {}, "max"),
-    ("VOUT 10 us after the release", "release", "release_vout", "V", "as above", {}, "both"),
     ("VOUT peak at start-up, VIN ramp of 1 us", "startup_time", "vout_peak", "V",
      "top of each range, both ranges, 20 and 200 pF", {"ramp": 1e-6}, "max"),
     ("Start-up time, VIN ramp of 1 us", "startup_time", "startup_us", "us",
@@ -990,21 +980,7 @@ def plot_transient(sources, out, plt):
     save(figure, out / "startup.png")
 
 
-def plot_protection(sources, out, plt):
-    runs = read_runs(sources.datasheet / "limit", "limit_curve")
-    figure, axes = plt.subplots(1, 2, figsize=(7.4, 2.8), dpi=90)
-    for side, (range_high, title) in enumerate(((1, "high range"), (0, "low range"))):
-        chosen = matching(runs, range_high=range_high)
-        for corner in CORNERS:
-            curve = read_columns(first_run(chosen, corner, "limit_curve.txt").folder / "limit_curve.txt")
-            axes[side].plot(curve["iload_ma"], curve["vout_v"], label=corner, linewidth=0.9)
-        axes[side].grid(True, linewidth=0.3)
-        axes[side].set_title(title, fontsize=8)
-        axes[side].set_xlabel("load current (mA)")
-    axes[0].set_ylabel("VOUT (V)")
-    axes[0].legend(fontsize=7)
-    save(figure, out / "limit.png")
-
+def plot_start_ramps(sources, out, plt):
     runs = read_runs(sources.datasheet / "startup", "startup_time")
     figure, axes = small_figure(plt)
     for ramp in (1e-6, 1e-5, 1e-4):
@@ -1040,7 +1016,7 @@ def plots(sources, out, over_load):
     plot_psr_frequency(sources, out, plt)
     result = plot_loop(sources, out, plt)
     plot_transient(sources, out, plt)
-    plot_protection(sources, out, plt)
+    plot_start_ramps(sources, out, plt)
     return result
 
 
@@ -1144,25 +1120,17 @@ def write(sources, out, with_plots=True):
                  f"Areas from the drawn layout, as `signoff run signoff/core.toml` reports them in "
                  f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
 
-    text += ["## Protection and start-up", "",
-             "A second sense slice in the pass device (ILIM) is compared in current_limit with a threshold from NBIAS, "
-             "and above it a PMOS clamp pulls GATE toward VIN, so a short on VOUT draws a limited current. refbuf "
-             "holds VBUF near 0 V until BIAS_OK and then ramps it to VREF, so VOUT rises without overshoot however "
-             "fast VIN does, and again when IBIAS arrives late (the enable). With IBIAS at zero BIAS_OK stays low, "
-             "GATE is held at VIN and an NMOS in error_amp holds VOUT down against the segments' leakage.",
+    text += ["## Start-up and the off state", "",
+             "refbuf holds VBUF near 0 V until BIAS_OK and then ramps it to VREF, so VOUT rises without overshoot "
+             "however fast VIN does, and again when IBIAS arrives late (the enable). With IBIAS at zero BIAS_OK stays "
+             "low, GATE is held at VIN and an NMOS in error_amp holds VOUT down against the segments' leakage.",
              "",
-             f"The worst value at each corner over the named conditions, from {describe_signoff(sources.signoff)}. "
-             "Where a cell gives two values they are the least and the greatest. current_limit and the pass device "
-             "are schematic with estimated wire loads, and the core is extracted.",
+             f"The worst value at each corner over the named conditions, from {describe_signoff(sources.signoff)}.",
              "",
              table(["Figure", "Conditions"] + CORNERS + ["Unit", "Bench"], protection_rows(sources)),
              ""]
     if loop_case is not None:
-        text += ["VOUT against load current from the top of each range into the limit, at the five corners "
-                 "(`limit_curve`, a DC sweep of the load conductance, 200 pF), and start-up from VIN = 0 at ramps of "
-                 "1, 10 and 100 us at tt, 5 mA, 200 pF (`startup_time`).",
-                 "",
-                 "![VOUT against load into the current limit](limit.png)",
+        text += ["Start-up from VIN = 0 at ramps of 1, 10 and 100 us at tt, 5 mA, 200 pF (`startup_time`).",
                  "",
                  "![Start-up at three VIN ramps](startup_ramps.png)",
                  ""]

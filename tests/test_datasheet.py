@@ -200,17 +200,17 @@ def protection_run(root, bench, name, params, figures):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_protection_rows_worst_at_each_corner(tmp_path, order):
-    cases = [("ss_hot_a", {"range_high": 1}, {"short_ma": 9.1, "short_settle_pct": 3.0}),
-             ("ss_hot_b", {"range_high": 1}, {"short_ma": 11.4, "short_settle_pct": 7.5}),
-             ("tt_a", {"range_high": 0}, {"short_ma": 2.05, "short_settle_pct": 1.0})]
+    cases = [("ss_hot_a", {"range_high": 1}, {"vout_off": 0.0009, "iin_off_ua": 0.12}),
+             ("ss_hot_b", {"range_high": 0}, {"vout_off": 0.0031, "iin_off_ua": 0.45}),
+             ("tt_a", {"ramp": 1e-6}, {"vout_peak": 0.8994, "startup_us": 12.6})]
     for name, params, figures in cases[::order]:
-        protection_run(tmp_path, "short", name, params, figures)
+        bench = "off_state" if "vout_off" in figures else "startup_time"
+        protection_run(tmp_path, bench, name, params, figures)
     sources = datasheet.Sources([tmp_path], tmp_path, tmp_path, tmp_path)
     rows = {row[0]: row for row in datasheet.protection_rows(sources)}
     corners = datasheet.CORNERS
-    high = rows["Output current in a short, high range"]
-    assert high[2 + corners.index("ss_hot")] == "9.10 to 11.4"
-    assert high[2 + corners.index("tt")] == datasheet.MISSING
-    assert rows["Output current in a short, low range"][2 + corners.index("tt")] == "2.05"
-    assert rows["VIN current 1 us into a short against 20 us"][2 + corners.index("ss_hot")] == "7.50"
-    assert rows["VOUT in the off state"][2] == datasheet.MISSING
+    assert rows["VOUT in the off state"][2 + corners.index("ss_hot")] == "3.10"
+    assert rows["VIN current in the off state"][2 + corners.index("ss_hot")] == "0.450"
+    assert rows["VOUT in the off state"][2 + corners.index("tt")] == datasheet.MISSING
+    assert rows["Start-up time, VIN ramp of 1 us"][2 + corners.index("tt")] == "12.6"
+    assert rows["VOUT peak at start-up, VIN ramp of 100 us"][2 + corners.index("tt")] == datasheet.MISSING
