@@ -18,8 +18,10 @@ Findings 15 to 20 come from the review of the plan for the adaptive buffer bias.
 from diagnostic runs on the extracted core at the commit named in each row, and the README gives the
 CI run's figures for the same rows.
 
-Finding 21 comes from the review of the plan for protection, start-up and the drawn power stage. Its
-figures come from diagnostic runs on the extracted core at the commit named in the row.
+Findings 21 to 25 come from the review of the plan for protection, start-up and the drawn power
+stage. Their figures come from diagnostic runs on the extracted core at the commit named in each row.
+The current limit and the drawn power stage are not in the product yet, so findings 22 to 24 and part
+of 25 have no run that covers them, and their rows say so.
 
 Figures in findings 10 to 14, B3 and B4 come from the CI run of 2026-12-24 on the extracted core
 (``signoff run`` of ``signoff/rapsrc.toml``, ``signoff/crossings.toml`` and ``signoff/core.toml``),
@@ -288,3 +290,42 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
      - off_state at the five corners, both ranges, 20 and 200 pF, commit d1b9854: vout_off reads
        3.20 mV at worst (ff_hot, low range) and iin_off 0.075 uA at tt. At sf, 105 C, 1.32 V it reads
        1.41 mV. The rows vout_off and iin_off hold it.
+   * - 22
+     - medium
+     - A short released to full load overshoots when the limit sits high in its window: at 20 pF a
+       low-range limit of 2.9 to 3.1 mA gave 1.006 to 1.030 V, and 15 mA in the high range 1.012 V,
+       against 0.99 V. The error amplifier is railed during the short and sources only 2 to 6 uA
+       after the release, while the limit's leftover current charges 20 pF in nanoseconds.
+     - A short-current window of 1.5 to 2.5 times the top of each range, and a release row at 20 and
+       200 pF, both ranges, to full load and to 50 uA.
+     - Not covered in the product. A first cut of the limit, kept on the branch limit, was run once
+       on the soft start and off state at the five corners: it holds the short inside the window (9.0
+       to 10.5 mA high, 1.86 to 2.13 mA low) and still overshoots to 1.31 V after a release into 50 uA
+       (ff_cold, 20 pF), so the recovery from the rail needs a change of its own
+       (``doc/failures/current_limit-release-and-operating-point.md`` on that branch).
+   * - 23
+     - medium
+     - Extraction here is capacitance only, so removing the pass device's estimated strap and
+       gate-route resistances "because extraction gives them" would drop the 20 ohm gate route and
+       the straps from the simulated netlist without a trace.
+     - Extraction replaces the estimated capacitances only. The resistances stay, computed by the
+       layout script from the drawn squares and checked by a unit test against the netlist.
+     - Not covered yet: the pass device is still schematic, and rapsrc.spice keeps every estimate.
+   * - 24
+     - medium
+     - The divider's budgets (0.05% systematic, 0.1% sigma) cannot be seen in VOUT against three times
+       VREF, and capacitance-only extraction with placement-blind mismatch models cannot tell a
+       common-centroid divider or a slice among the fingers from a plain one.
+     - A divider row of FB over VOUT at DC on the extracted divider, and centroids printed by the
+       layout script.
+     - Not covered yet: the divider and the pass device are still schematic.
+   * - 25
+     - low
+     - Budgets with no row could be missed with CI green: the start-up time, and the idle clamp's
+       capacitance at GATE. The limit loop's overload was a fixed resistor.
+     - A start-up time row at a 1 us ramp, the idle clamp judged by the PSR rows against a run
+       without it, and the overload resistor set from the short current measured in the same deck.
+     - The start-up time is covered by the rows startup_time_fast_ramp and
+       startup_time_fast_ramp_low_range at the five corners, 20 and 200 pF: 7.4 to 20.2 us against
+       40 us (``signoff sim`` at commit 94a325f, ``doc/failures/refbuf-startup-peak.md``). The clamp
+       and the overload resistor come with the current limit, which is not in the product yet.
