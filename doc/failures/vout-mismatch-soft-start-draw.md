@@ -10,4 +10,6 @@ This is the thin margin that the note on the three-sigma row foresaw: the row sa
 
 ## Status
 
-Not fixed. The row misses with the soft start, and read 0.88543 V without it in the CI run of a685e40. With the off-state discharge of main at 54c4794 added as well, three more devices in error_amp move the draw again, and the same run at 20 pF reads 0.88411 V, met (`--out build/scratch/merge_mismatch`, on a copy of 54c4794 with the soft start applied). The start-up rows read the same there at ss_cold in the high range (17.81 us, 0.89945 V, `--out build/scratch/merge_startup`). Whichever draw the merged design gets, the margin stays that of one or two samples.
+With the soft start alone the row missed, and it read 0.88543 V without it in the CI run of a685e40. With the off-state discharge of main at 54c4794 added as well, three more devices in error_amp move the draw again, and the same run at 20 pF reads 0.88411 V, met (`--out build/scratch/merge_mismatch`, on a copy of 54c4794 with the soft start applied). The start-up rows read the same there at ss_cold in the high range (17.81 us, 0.89945 V, `--out build/scratch/merge_startup`). Whichever draw the merged design gets, the margin stays that of one or two samples.
+
+In the CI run of 834630d, with both changes, vout_mismatch_3sigma reads 0.88411 V at 20 pF and is met. The spread itself was not cut, so the next change that adds devices ahead of the divider can move it across the limit again.
