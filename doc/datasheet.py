@@ -285,22 +285,22 @@ FURTHER = [
 ]
 
 # start-up and the off state at each corner, from the sign-off runs: label, bench, figure, unit, conditions,
-# parameters that pick the runs, and which end is the worst (the largest, the smallest, or both printed)
-PROTECTION = [
+# parameters that pick the runs; each cell is the largest value at its corner
+START_OFF = [
     ("VOUT peak at start-up, VIN ramp of 1 us", "startup_time", "vout_peak", "V",
-     "top of each range, both ranges, 20 and 200 pF", {"ramp": 1e-6}, "max"),
+     "top of each range, both ranges, 20 and 200 pF", {"ramp": 1e-6}),
     ("Start-up time, VIN ramp of 1 us", "startup_time", "startup_us", "us",
-     "until VOUT stays within 0.9 V +-2%, as above", {"ramp": 1e-6}, "max"),
+     "until VOUT stays within 0.9 V +-2%, as above", {"ramp": 1e-6}),
     ("VOUT peak at start-up, VIN ramp of 100 us", "startup_time", "vout_peak", "V", "5 mA, 20 and 200 pF",
-     {"ramp": 1e-4}, "max"),
+     {"ramp": 1e-4}),
     ("VOUT peak at the enable", "startup", "vout_peak", "V", "IBIAS 20 us after VIN, 5 mA, 20 and 200 pF",
-     {"ibias_delay": 2e-5}, "max"),
+     {"ibias_delay": 2e-5}),
     ("VOUT in the off state", "off_state", "vout_off", "mV", "IBIAS at zero, no load but the divider, both ranges",
-     {}, "max"),
-    ("VIN current in the off state", "off_state", "iin_off_ua", "uA", "as above", {}, "max"),
+     {}),
+    ("VIN current in the off state", "off_state", "iin_off_ua", "uA", "as above", {}),
 ]
 # figures that a bench prints in volts and the table gives in millivolts
-PROTECTION_SCALE = {("off_state", "vout_off"): 1e3}
+START_OFF_SCALE = {("off_state", "vout_off"): 1e3}
 
 # model estimates of the output noise, from .noise of the whole regulator
 NOISE = [
@@ -764,25 +764,16 @@ def offset_sentences(sources, further, specs):
             f"{number(room, 3)} mV from 0.9 V to the nearer limit of the mean plus and minus three sigma row."]
 
 
-def protection_rows(sources):
-    """One row a figure of PROTECTION: its conditions and the worst value at each of the five corners."""
+def start_off_rows(sources):
+    """One row a figure of START_OFF: its conditions and the largest value at each of the five corners."""
     rows = []
-    for label, bench, figure, unit, conditions, wanted, worst in PROTECTION:
+    for label, bench, figure, unit, conditions, wanted in START_OFF:
         runs = matching([run for folder in sources.signoff for run in read_runs(folder, bench)], **wanted)
-        scale = PROTECTION_SCALE.get((bench, figure), 1)
+        scale = START_OFF_SCALE.get((bench, figure), 1)
         row = [label, conditions]
         for corner in CORNERS:
-            found = [run.figures[figure][-1] * scale for run in runs if run.corner == corner and run.figures.get(figure)]
-            if not found:
-                row.append(MISSING)
-            elif worst == "max":
-                row.append(number(max(found)))
-            elif worst == "min":
-                row.append(number(min(found)))
-            elif min(found) == max(found):
-                row.append(number(min(found)))
-            else:
-                row.append(f"{number(min(found))} to {number(max(found))}")
+            summary, _ = summarize_figure([run for run in runs if run.corner == corner], figure)
+            row.append(MISSING if summary is None else number(summary.greatest * scale))
         rows.append(row + [unit, f"`{bench}`"])
     return rows
 
@@ -1127,7 +1118,7 @@ def write(sources, out, with_plots=True):
              "",
              f"The worst value at each corner over the named conditions, from {describe_signoff(sources.signoff)}.",
              "",
-             table(["Figure", "Conditions"] + CORNERS + ["Unit", "Bench"], protection_rows(sources)),
+             table(["Figure", "Conditions"] + CORNERS + ["Unit", "Bench"], start_off_rows(sources)),
              ""]
     if loop_case is not None:
         text += ["Start-up from VIN = 0 at ramps of 1, 10 and 100 us at tt, 5 mA, 200 pF (`startup_time`).",

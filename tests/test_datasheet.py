@@ -191,7 +191,7 @@ def test_psr_plots_say_which_runs_are_missing(tmp_path):
     assert datasheet.main(["--psr-plots", "--datasheet", str(tmp_path), "--out", str(out)]) == 1
 
 
-def protection_run(root, bench, name, params, figures):
+def start_off_run(root, bench, name, params, figures):
     run = root / "spec" / bench / name
     run.mkdir(parents=True)
     (run / "run.sp").write_text("".join(f".param {key}={value}\n" for key, value in params.items()))
@@ -199,15 +199,15 @@ def protection_run(root, bench, name, params, figures):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_protection_rows_worst_at_each_corner(tmp_path, order):
+def test_start_off_rows_largest_at_each_corner(tmp_path, order):
     cases = [("ss_hot_a", {"range_high": 1}, {"vout_off": 0.0009, "iin_off_ua": 0.12}),
              ("ss_hot_b", {"range_high": 0}, {"vout_off": 0.0031, "iin_off_ua": 0.45}),
              ("tt_a", {"ramp": 1e-6}, {"vout_peak": 0.8994, "startup_us": 12.6})]
     for name, params, figures in cases[::order]:
         bench = "off_state" if "vout_off" in figures else "startup_time"
-        protection_run(tmp_path, bench, name, params, figures)
+        start_off_run(tmp_path, bench, name, params, figures)
     sources = datasheet.Sources([tmp_path], tmp_path, tmp_path, tmp_path)
-    rows = {row[0]: row for row in datasheet.protection_rows(sources)}
+    rows = {row[0]: row for row in datasheet.start_off_rows(sources)}
     corners = datasheet.CORNERS
     assert rows["VOUT in the off state"][2 + corners.index("ss_hot")] == "3.10"
     assert rows["VIN current in the off state"][2 + corners.index("ss_hot")] == "0.450"
