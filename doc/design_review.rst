@@ -302,7 +302,7 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        on the soft start and off state at the five corners: it holds the short inside the window (9.0
        to 10.5 mA high, 1.86 to 2.13 mA low) and still overshoots to 1.31 V after a release into 50 uA
        (ff_cold, 20 pF), so the recovery from the rail needs a change of its own
-       (``doc/failures/current_limit-release-and-operating-point.md`` on that branch).
+       (``doc/failures/current_limit-release-and-operating-point.md``).
    * - 23
      - medium
      - Extraction here is capacitance only, so removing the pass device's estimated strap and

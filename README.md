@@ -85,7 +85,7 @@ The worst loop margin is 50.49 deg in `signoff/rapsrc.toml` (ff_hot, 200 pF, low
 | Vout within 0.9 V +-2% from 40 us after a VIN ramp of 1 us begins, 5 mA, in the runs of the peak row | at most 40 us | 20.173 us | ss_hot cload=2e-11 ramp=1e-06 range_high=1 | extracted core | met |
 | Vout within 0.9 V +-2% from 40 us after a VIN ramp of 1 us begins, low range at 1 mA | at most 40 us | 19.657 us | ss_hot cload=2e-10 iload=0.001 ramp=1e-06 range_high=0 | extracted core | met |
 | Vout peak when IBIAS arrives 20 us after VIN, which is the enable | at most 0.95 V | 0.89945 V | ss_cold cload=2e-11 ibias_delay=2e-05 range_high=1 | extracted core | met |
-| Vout with IBIAS held at zero and no load but the divider, both ranges, every corner, 200 pF (20 pF read the same within 1 uV) | at most 0.05 V | 0.0031986 V | ff_hot cload=2e-10 range_high=0 | extracted core | met |
+| Vout with IBIAS held at zero and no load but the divider, both ranges, every corner, 200 pF | at most 0.05 V | 0.0031986 V | ff_hot cload=2e-10 range_high=0 | extracted core | met |
 | Current from VIN into the regulator with IBIAS held at zero, typical corner | at most 1 uA | 0.077285 uA | tt cload=2e-10 range_high=0 | extracted core | met |
 
 The crossing rows of `signoff/crossings.toml` (sb_hot, fw_cold, fw_hot, ss_cold_hv and ff_hot_lv, and sf_hot for the off state, on the extracted core) are all met:
