@@ -9,13 +9,14 @@
 .include netlist/error_amp.spice
 .include netlist/pass_device.spice
 .include netlist/divider.spice
+.include netlist/current_limit.spice
 
 .param iload=5e-3
 
 Vsup sup 0 {vdd}
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr drive_buffer in_buffer
-+ cascode cascode boost_in boost_in boost_out boost_out isense isense rapsrc_open
++ cascode cascode boost_in boost_in boost_out boost_out isense isense ilim ilim rapsrc_open
 
 * probe
 * the source runs from the loop's input side to its driving side

@@ -27,7 +27,8 @@ Erange range 0 vin 0 {range_high}
 * regulator
 XAMP vin 0 vbuf in_fb drive_gate vout range vin pbias nbias ncas pcas
 + boost_in boost_in boost_out boost_out error_amp
-XPASS vin 0 in_gate vout range nbias isense pass_device
+XPASS vin 0 in_gate vout range nbias isense ilim pass_device
+XLIMIT vin 0 ilim drive_gate nbias range current_limit
 * the sense slice's current into a copy of bias_gen's input diode
 XSENSE isense isense 0 0 sg13_lv_nmos w=7.6u l=2u ng=2 as=1.672p ad=0.912p ps=11.28u pd=5.64u
 XDIV vout drive_fb 0 divider

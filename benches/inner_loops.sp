@@ -9,11 +9,12 @@
 .include netlist/error_amp.spice
 .include netlist/pass_device.spice
 .include netlist/divider.spice
+.include netlist/current_limit.spice
 
 Vsup sup 0 {vdd}
 Rload vout 0 18k
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr vbuf vbuf
-+ drive_cascode in_cascode drive_boost_in in_boost_in drive_boost_out in_boost_out isense isense rapsrc_open
++ drive_cascode in_cascode drive_boost_in in_boost_in drive_boost_out in_boost_out isense isense ilim ilim rapsrc_open
 
 * probes
 * the source runs from the loop's input side to its driving side

@@ -9,11 +9,12 @@
 .include netlist/error_amp.spice
 .include netlist/pass_device.spice
 .include netlist/divider.spice
+.include netlist/current_limit.spice
 
 Vsup sup 0 {vdd}
 Iload vout 0 dc 5e-5
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr vbuf vbuf
-+ cascode cascode boost_in boost_in boost_out boost_out slice_side gen_side rapsrc_open
++ cascode cascode boost_in boost_in boost_out boost_out slice_side gen_side ilim ilim rapsrc_open
 
 * sense loop closed through a probe
 * ISENSE leaves the slice and enters bias_gen's diode, so i(vsense) is ISENSE itself

@@ -5,7 +5,7 @@
 Vsup sup 0 {vdd}
 Rload vout 0 18k
 Xdut vin 0 vout vref ibias range drive_fb in_fb drive_gate in_gate vbr vbr
-+ vbuf vbuf cascode cascode boost_in boost_in boost_out boost_out isense isense rapsrc_open
++ vbuf vbuf cascode cascode boost_in boost_in boost_out boost_out isense isense ilim ilim rapsrc_open
 
 * probes
 * the source runs from the loop's input side to its driving side

@@ -9,13 +9,14 @@
 .include netlist/error_amp.spice
 .include netlist/pass_device.spice
 .include netlist/divider.spice
+.include netlist/current_limit.spice
 
 .param iload=5e-3
 
 Vsup sup 0 dc {vdd} ac 1
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr vbuf vbuf
-+ cascode cascode boost_in boost_in boost_out boost_out isense_pass isense_gen rapsrc_open
++ cascode cascode boost_in boost_in boost_out boost_out isense_pass isense_gen ilim ilim rapsrc_open
 
 * sense slice into a copy of XAI
 * The slice's drain then sits where it does in the product.

@@ -9,7 +9,7 @@
 Vsup sup 0 dc {vdd} ac 1
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr_gen vbr_amp
-+ vbuf vbuf cascode cascode boost_in boost_in boost_out boost_out isense isense rapsrc_open
++ vbuf vbuf cascode cascode boost_in boost_in boost_out boost_out isense isense ilim ilim rapsrc_open
 Lhold vbr_gen vbr_amp 1
 Chold vbr_amp vin 1
 

@@ -9,6 +9,7 @@
 .include netlist/error_amp.spice
 .include netlist/pass_device.spice
 .include netlist/divider.spice
+.include netlist/current_limit.spice
 
 * full=1 loads the top of the range, full=0 50 uA
 .param full=1
@@ -17,7 +18,7 @@
 Vsup sup 0 {vdd}
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range fb fb gate gate vbr vbr vbuf vbuf
-+ cascode cascode boost_in boost_in boost_out boost_out drive_sense in_sense rapsrc_open
++ cascode cascode boost_in boost_in boost_out boost_out drive_sense in_sense ilim ilim rapsrc_open
 
 * probe
 * the source runs from the loop's input side (bias_gen's ISENSE) to its driving side (the slice)

@@ -1,6 +1,6 @@
 """VOUT error from the mismatch of the leaves, referred to the output: a model estimate.
 
-Every transistor and resistor of the six leaves varies on its own, with the kit's mismatch sigmas:
+Every transistor and resistor of the seven leaves varies on its own, with the kit's mismatch sigmas:
 
     sigma_VOUT^2 = sum over transistors k   (H_k sigma_VT,k)^2 + (Z_k Id,k sigma_beta,k)^2
                  + sum over resistors j     (H_j V_j sigma_R,j / R_j)^2

@@ -1,5 +1,5 @@
 * pass_device
-.subckt pass_device VIN VSS GATE VOUT RANGE_HIGH NBIAS ISENSE
+.subckt pass_device VIN VSS GATE VOUT RANGE_HIGH NBIAS ISENSE ILIM
 
 * segments
 * 64 um each at L 0.13u, 16 fingers of 4 um: 17.9 uA/um at VSG 0.78 V, VSD 0.165 V, ss 0 C,
@@ -57,5 +57,14 @@ XSB VCAS ISENSE VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 * 0.1 to 0.2 uA from NBIAS sets VCAS while ISENSE is near zero (start-up, the off state), where
 * the copy alone would leave the diode on leakage
 XSF VCAS NBIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* limit slice
+* A second 1u finger on GATE, for current_limit. In regulation its cascode sits on VCAS like XSC,
+* so LIMIT_SLICE follows VOUT (ILIM reads 1.01 to 1.05 of the current / 320 at 6 mA, VIN 1.08 V).
+* In a short VCAS falls to 0 V and LIMIT_SLICE rests one VSG of XLC up, 0.48 to 0.61 V, so ILIM
+* reads 0.76 (ss 0 C) to 0.86 (ff 105 C) of the true current. The body on the source takes the
+* body effect out of that VSG. A wider cascode sat lower in a short but read up to 1.30 in regulation.
+XLS LIMIT_SLICE GATE VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLC ILIM VCAS LIMIT_SLICE LIMIT_SLICE sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 .ends pass_device

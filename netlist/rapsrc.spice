@@ -4,15 +4,16 @@
 * rapsrc ties each pair; the benches open one pair at a time
 .subckt rapsrc_open VIN VSS VOUT VREF IBIAS RANGE_HIGH FB_DIV FB_EA GATE_EA GATE_PASS VBR_GEN VBR_AMP
 + VBUF BUF_FB CASCODE_DRIVE CASCODE_GATE BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE
-+ ISENSE_PASS ISENSE_GEN
++ ISENSE_PASS ISENSE_GEN ILIM_PASS ILIM_LIM
 
 XBIAS VIN VSS IBIAS NBIAS PBIAS NCAS PCAS VBR_GEN BIAS_OK CASCODE_DRIVE CASCODE_GATE ISENSE_GEN NADP bias_gen
 XRIPPLE VIN VSS VBR_AMP NBIAS PCAS INJ ripple_amp
 XBUF VIN VSS VREF INJ VBUF BUF_FB PBIAS NADP RANGE_HIGH refbuf
 XEA VIN VSS VBUF FB_EA GATE_EA VOUT RANGE_HIGH BIAS_OK PBIAS NBIAS NCAS PCAS
 + BOOST_IN_DRIVE BOOST_IN_GATE BOOST_OUT_DRIVE BOOST_OUT_GATE error_amp
-XPASS VIN_PASS VSS GATE_SEG VOUT_PASS RANGE_HIGH NBIAS ISENSE_PASS pass_device
+XPASS VIN_PASS VSS GATE_SEG VOUT_PASS RANGE_HIGH NBIAS ISENSE_PASS ILIM_PASS pass_device
 XDIV VOUT FB_DIV VSS divider
+XLIM VIN VSS ILIM_LIM GATE_EA NBIAS RANGE_HIGH current_limit
 
 * power wiring
 * pass sources and drains on wide Metal5 straps, sensed at the VOUT pin
@@ -35,10 +36,13 @@ XCNC NCAS VSS cparasitic c=15f
 XCPC PCAS VSS cparasitic c=15f
 XCNA NADP VSS cparasitic c=15f
 XCIS ISENSE_GEN VSS cparasitic c=25f
+XCIL ILIM_LIM VSS cparasitic c=25f
+XCCL GATE_EA VSS cparasitic c=5f
 
 .ends rapsrc_open
 
 .subckt rapsrc VIN VSS VOUT VREF IBIAS RANGE_HIGH
 XCORE VIN VSS VOUT VREF IBIAS RANGE_HIGH FB FB GATE GATE VBR VBR
-+ VBUF VBUF CASCODE CASCODE BOOST_IN BOOST_IN BOOST_OUT BOOST_OUT ISENSE ISENSE rapsrc_open
++ VBUF VBUF CASCODE CASCODE BOOST_IN BOOST_IN BOOST_OUT BOOST_OUT ISENSE ISENSE
++ ILIM ILIM rapsrc_open
 .ends rapsrc

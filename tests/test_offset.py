@@ -71,9 +71,10 @@ def test_bent_resistor_fails():
 
 
 def test_paths_of_the_product_leaves():
-    leaves = ["bias_gen", "ripple_amp", "refbuf", "error_amp", "pass_device", "divider"]
+    leaves = ["bias_gen", "ripple_amp", "refbuf", "error_amp", "pass_device", "divider", "current_limit"]
     paths = offset.leaf_paths((ROOT / "netlist" / "rapsrc.spice").read_text(), "rapsrc", "xdut", leaves)
     assert paths["bias_gen"] == "xdut.xcore.xbias"
+    assert paths["current_limit"] == "xdut.xcore.xlim"
     assert paths["error_amp"] == "xdut.xcore.xea"
     assert paths["divider"] == "xdut.xcore.xdiv"
 
