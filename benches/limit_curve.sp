@@ -1,0 +1,26 @@
+* rapsrc VOUT against load current, from the top of the range into the current limit
+.include benches/fixture.inc
+.include netlist/rapsrc.spice
+
+* the load is a conductance exp(v(grade)) siemens, swept from the top of the range to 1 ohm
+.param top={range_high > 0.5 ? 180 : 900}
+
+Vsup sup 0 {vdd}
+Vgrade grade 0 {-ln(top)}
+Bload vout 0 i = v(vout) * exp(v(grade))
+Xdut vin 0 vout vref ibias range rapsrc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(grade)
+let start = v(grade)[0]
+dc vgrade $&start 0 0.02
+let iload_ma = v(vout) * exp(v(grade)) * 1e3
+let vout_v = v(vout)
+wrdata limit_curve.txt iload_ma vout_v
+let last = length(vout_v) - 1
+echo "short_ma = $&iload_ma[$&last]"
+echo "iload_max_ma = $&{vecmax(iload_ma)}"
+.endc
+.end

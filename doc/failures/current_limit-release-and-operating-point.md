@@ -44,3 +44,27 @@ degrees wherever the operating point was found.
 All figures above come from hand-run decks under build/scratch/lim (sim.py puts the kit's corner
 libraries, the extracted core netlist of build/scratch/base_reg and the schematic leaves in front of a
 bench deck), not from `signoff sim`. No row of signoff/rapsrc.toml has been run on this circuit yet.
+
+## With the soft start and the off state merged
+
+This branch's slice and limit, with the leg version of current_limit, were run once on main's soft start
+and off state (`signoff sim signoff/rapsrc.toml release short limit_loop regulation` at the five corners,
+`--samples 0`), with rows of our own for the short current (7.5 to 12.5 mA high, 1.5 to 2.5 mA low), the
+settling, VOUT at 1.2 times full load, the loop margin and the release:
+
+| Row | Worst | Where |
+|---|---|---|
+| short current, high range | 9.02 to 10.53 mA, met | ff_hot to ss_cold |
+| short current, low range | 1.86 to 2.13 mA, met | ff_hot to ss_cold |
+| VIN current at 1 us against 20 us | 0.11%, met | ss_hot |
+| vout_full_load (locked), Vin 1.08 V | 0.839 V, missed | ff_hot, high range |
+| VOUT at 6 mA and 1.2 mA, Vin 1.08 V | 0.802 V and 0.819 V, missed | ff_hot |
+| limit-loop margin | no operating point | ff_cold, low range, 20 and 200 pF |
+| release peak | 1.313 V, missed (19 of 76 values over 0.99 V) | ff_cold, 50 uA, high range, 20 pF |
+| VOUT 10 us after the release | 0.837 V, missed | ff_hot, full load, high range |
+
+The misses at full load and at ff_hot come from the limit acting in regulation at Vin 1.08 V, where the
+segments are close to triode. These runs used a copy of pass_device from before this branch's last
+commit, so the slice's cascode may differ from the one committed here; they have to be run again on the
+committed netlist. The limit was kept out of main until these are met. benches/limit_curve.sp (VOUT
+against a swept load conductance into the limit) is added for the datasheet.
