@@ -64,7 +64,7 @@ settling, VOUT at 1.2 times full load, the loop margin and the release:
 | VOUT 10 us after the release | 0.837 V, missed | ff_hot, full load, high range |
 
 The misses at full load and at ff_hot come from the limit acting in regulation at Vin 1.08 V, where the
-segments are close to triode. These runs used a copy of pass_device from before this branch's last
-commit, so the slice's cascode may differ from the one committed here; they have to be run again on the
-committed netlist. The limit was kept out of main until these are met. benches/limit_curve.sp (VOUT
+segments are close to triode. The slice was the one committed here. current_limit had the range leg
+and, in place of the weak PMOS pull-up, the rhigh of 0.5u by 300u (the runs are in the main checkout's
+build/scratch/int2, not kept). The limit was kept out of main until these are met. benches/limit_curve.sp (VOUT
 against a swept load conductance into the limit) is added for the datasheet.
