@@ -66,5 +66,10 @@ XSF VCAS NBIAS VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd
 * body effect out of that VSG. A wider cascode sat lower in a short but read up to 1.30 in regulation.
 XLS LIMIT_SLICE GATE VIN VIN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLC ILIM VCAS LIMIT_SLICE LIMIT_SLICE sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* VOUT's rise lifts ILIM through 1.5 pF, so the clamp pulls GATE up while VOUT climbs out of a short
+* at 10 to 70 mV/ns. Released into 50 uA at 20 pF, VOUT rose to 1.31 V before the error amplifier
+* left its rail (1.02 V with 1 pF at ff 105 C, low range). A fall only pulls ILIM down, where the
+* clamp is off, and at 5 mA a rise of 6 mV/ns is needed before the clamp acts.
+XCK VOUT ILIM cap_cmim w=31.6u l=31.6u
 
 .ends pass_device
