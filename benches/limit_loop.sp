@@ -28,6 +28,10 @@ vprobe_limit in_limit drive_limit dc 0 ac 0
 iprobe_limit 0 in_limit dc 0 ac 0
 
 .control
+* The operating point of a short comes from a transient of 20 us (ngspice's optran) with the gmin and
+* source stepping skipped: in the low range the stepping left NaN at tt, ss 0 C and ff 0 C, and the
+* transient that follows it then failed too. Where both succeed they agree within 0.02%.
+optran 0 0 0 100n 20u 0
 set wr_singlescale
 set wr_vecnames
 

@@ -69,7 +69,10 @@ XLC ILIM VCAS LIMIT_SLICE LIMIT_SLICE sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=
 * VOUT's rise lifts ILIM through 1.5 pF, so the clamp pulls GATE up while VOUT climbs out of a short
 * at 10 to 70 mV/ns. Released into 50 uA at 20 pF, VOUT rose to 1.31 V before the error amplifier
 * left its rail (1.02 V with 1 pF at ff 105 C, low range). A fall only pulls ILIM down, where the
-* clamp is off, and at 5 mA a rise of 4 mV/ns is needed before the clamp acts.
-XCK VOUT ILIM cap_cmim w=31.6u l=31.6u
+* clamp is off, and at 5 mA a rise of 4 mV/ns is needed before the clamp acts. The 10 kOhm keeps
+* the capacitor off ILIM at the limit loop's crossover near 50 MHz: straight onto ILIM it took the
+* high range's margin in a short down to 44 degrees (ss 0 C).
+XCK VOUT KICK cap_cmim w=31.6u l=31.6u
+XRK KICK ILIM VSS rppd w=1u l=38.3u b=0
 
 .ends pass_device
