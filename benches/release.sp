@@ -17,7 +17,8 @@ Bshort vout 0 i = v(vout) * v(short_conductance)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(short_conductance) v(xdut.gate)
-tran 5n 21.2u
+* 20 ns steps: the release peak and VOUT 10 us after it read the same as at 5 ns within 0.2 mV at ff 0 C and ff 105 C, both ranges, 20 pF
+tran 20n 21.2u
 wrdata release.txt v(vout) v(xdut.gate)
 
 meas tran short_vout avg v(vout) from=10.9u to=11u
