@@ -1,70 +1,86 @@
-# current_limit: release overshoot and the short's operating point
+# current_limit: idle leakage, release overshoot and the short's operating point
 
-The circuit described here is kept on the branch limit, not in the product. The limit holds a 1 ohm short near the planned level, but two things are open.
+## First cut
+
+The first cut (branch limit) sank a threshold of 22 uA from NBIAS at ILIM and sent the excess into an
+NMOS diode, mirrored to a PMOS diode whose copy clamped GATE. It held a 1 ohm short at 9.0 to 10.5 mA
+in the high range and 1.86 to 2.13 mA in the low range, but with it three things missed
+(`signoff sim signoff/rapsrc.toml release short limit_loop regulation`, five corners, on main's soft
+start and off state):
+
+| Row | Figure | Where |
+|---|---|---|
+| vout_full_load (locked), Vin 1.08 V | 0.839 V against at least 0.882 V | ff_hot, high range |
+| VOUT at 6 mA and 1.2 mA, Vin 1.08 V | 0.802 V and 0.819 V | ff_hot |
+| release peak | 1.313 V against at most 0.99 V (19 of 76 values over) | ff_cold, 50 uA, 20 pF |
+| limit-loop margin | no operating point | low range, ff_cold |
+
+## Idle leakage into GATE
+
+Cause. Below the threshold the threshold device sits in triode with ILIM at the VDS it needs to carry
+the slice's current, 0.14 V at 19.7 uA (ff 105 C). An NMOS diode there conducts: 1.26 uA in the 4u/1u
+diode, 13 uA out of the clamp with GATE at 0.55 V (a DC sweep of the leaf alone with ILIM forced,
+ff 105 C). The error amplifier must sink all of it, and a static current into GATE needs an input
+offset of I/gm of the pair: about 12 mV of VOUT per uA in the high range and 30 mV per uA in the low.
+In the integrated regulation deck at ff 105 C, Vin 1.08 V, 5 mA the clamp passed 4.9 uA and VOUT sat
+at 0.831 V.
+
+Fix. The comparison moved to the PMOS side. All of ILIM flows in a wide NMOS diode in weak inversion;
+a copy of it (cascoded by a replica of the diode and the cascode at their current density at the
+threshold) is compared on PDIFF with a PMOS copy of a threshold from NBIAS, and the excess runs into a
+PMOS diode whose copies clamp GATE. Below the threshold PDIFF sits within about 0.1 V of VIN, where an
+LV PMOS diode at ff 105 C leaks some 25 times less than an NMOS one (4 nA against 107 nA per square
+at 0.1 V, a DC sweep of single devices). Intermediate cuts on the way, all from the leaf sweep:
+
+| Cut | Clamp current at 19.7 uA of ILIM, ff 105 C |
+|---|---|
+| first cut (NMOS diode at ILIM) | 13.5 uA |
+| PMOS-side comparison, copy on plain NMOS mirror | the copy read 0.77 of ILIM at tt: the limit set in at 15 uA |
+| copy cascoded on NBIAS | 0.33 uA, but the copy read 0.81 (ss 0 C) to 1.04 (ff 105 C) of ILIM |
+| copy cascoded on a replica | 0.10 uA; 1 uA of clamp at 20.9 to 22.7 uA of ILIM over seven corners |
+
+The integrated regulation deck at Vin 1.08 V then read 0.8969 V at 6 mA (ff_hot, high range) and
+0.8916 V at 1.2 mA (ff_hot, low range), where the slice reads 1.088 of the segment's current (a
+`signoff sim` of regulation in this work, build/scratch/n3, not kept).
 
 ## Release into a light load
 
-A 10 us short released into 50 uA at 20 pF overshoots far past 0.99 V (release bench):
+Cause. At the release the pass device still carries the limit's current. As VOUT rises, the slice's
+drain follows it and the slice's current falls faster than the load's, so the clamp lets go of GATE
+while VOUT is only at 0.6 V. The error amplifier is on its rail and takes 80 to 250 ns to pull GATE up
+(a transient of the release deck at tt, high range, 20 pF, saving GATE, ILIM, PDIFF and FOLD_OUT).
+Into 50 uA at 20 pF VOUT reached VIN.
 
-| Corner | Range | Short current before release | VOUT peak after release | VOUT 10 us after |
-|---|---|---|---|---|
-| tt | high | 9.95 mA | 1.195 V | 0.902 V |
-| ff_hot | low | 1.84 mA | 1.283 V | 0.897 V |
+Fix. A kick from VOUT into ILIM: 1.5 pF in pass_device from VOUT through 10 kOhm to ILIM. While VOUT
+climbs out of a short at 10 to 70 mV/ns it lifts ILIM past the threshold, and the clamp holds GATE up
+until the amplifier leaves its rail. A fall only pushes ILIM down, where the clamp is off. Cuts, all
+`signoff sim` of release into 50 uA at 20 pF:
 
-The limit holds GATE at the level that gives about 2 mA a segment, and the error amplifier sits on its
-rail with FB at 0 V. At the release the limited current charges 20 pF in a few ns, and GATE is only
-pulled up once the amplifier leaves its rail. The clamp does not help here, because the slice's current
-falls as VOUT rises. The limit's own level is inside the planned window, so a lower limit alone will
-not remove this. A way out of the rail that acts on VOUT (for example a clamp on GATE driven from FB
-or VOUT overshoot) is still to be designed.
+| Cut | Worst release peak |
+|---|---|
+| no kick | 1.314 V (ff_cold, high range) |
+| 0.2 pF straight onto ILIM | 1.285 V (ff_hot, high range) |
+| 1 pF straight onto ILIM | 1.019 V (ff_hot, low range) |
+| 1.5 pF straight onto ILIM | 0.905 V, but the limit loop's margin in a short fell to 42 degrees (ff_hot, high range) |
+| 1 pF straight onto ILIM, diode and copy at L 0.5u | 1.030 V (ff_hot, low range) |
+| 1.5 pF through 10 kOhm | 0.907 V (ff_hot, low range); margin in a short 64 to 100 degrees |
+
+The 10 kOhm keeps the capacitor off ILIM near the limit loop's crossover (about 50 MHz), where straight
+onto ILIM it added a pole at the diode's gm over 2.4 pF.
 
 ## Operating point of the short in the low range
 
-ngspice's op does not find the short's operating point in the low range at ff_cold (gmin stepping,
-source stepping and the transient op all fail, every node NaN). The transient reaches it without
-trouble (short bench, 2.0 mA, VIN current 2.12 mA at 1 and 20 us). What was tried:
+Cause. ngspice's operating point of the limit-loop deck in the low range ends in NaN after gmin and
+source stepping at some corners, and the transient op that follows starts from that state and fails
+too. Which corners fail moves with unrelated changes: a source-switched range leg failed at tt, ss 0 C
+and ff 0 C; removing the unused high-range clamp made tt pass; so did a diode at L 1u.
 
-| Change | ff_cold, low range |
-|---|---|
-| as built, .nodeset of GATE and VOUT | no operating point |
-| .nodeset of GATE, VOUT, the boosters, MIRROR, FOLD_IN, FOLD_OUT and ILIM at their transient values | no operating point |
-| .options gmin 1e-9 or 1e-10, itl1 1000, srcsteps 200, klu, noopiter, pivrel 1e-2 | no operating point |
-| no current limit at all (the short then takes about 20 mA) | no operating point |
-| range leg XMNH and XSW removed | found |
-| pull-up XPU removed, or made an rhigh of 0.5u by 300u, gain 7.5 in both ranges | found at all five corners, both ranges |
-| rhigh pull-up with the range leg kept | no operating point |
-| rhigh pull-up, gain 4 in both ranges | no operating point at tt and ff_cold, low range |
-
-With the gain fixed at 7.5 in both ranges, the low range's limit loop has 24 degrees of margin at tt,
-so the range leg is needed for the margin (the netlist keeps it). Its low range loop had 93 to 99
-degrees wherever the operating point was found.
+Fix. The limit-loop bench takes its operating point from ngspice's transient op alone (`optran 0 0 0
+100n 20u 0`). Where both methods succeed they agree within 0.02% (ss_hot, low range, short current
+1.93746 against 1.9375 mA), and the run time is unchanged (24 s at tt, low range). The range leg was
+also moved from the clamp's source to its gate, so no node floats in the low range.
 
 ## Runs
 
-All figures above come from hand-run decks under build/scratch/lim (sim.py puts the kit's corner
-libraries, the extracted core netlist of build/scratch/base_reg and the schematic leaves in front of a
-bench deck), not from `signoff sim`. No row of signoff/rapsrc.toml has been run on this circuit yet.
-
-## With the soft start and the off state merged
-
-This branch's slice and limit, with the leg version of current_limit, were run once on main's soft start
-and off state (`signoff sim signoff/rapsrc.toml release short limit_loop regulation` at the five corners,
-`--samples 0`), with rows of our own for the short current (7.5 to 12.5 mA high, 1.5 to 2.5 mA low), the
-settling, VOUT at 1.2 times full load, the loop margin and the release:
-
-| Row | Worst | Where |
-|---|---|---|
-| short current, high range | 9.02 to 10.53 mA, met | ff_hot to ss_cold |
-| short current, low range | 1.86 to 2.13 mA, met | ff_hot to ss_cold |
-| VIN current at 1 us against 20 us | 0.11%, met | ss_hot |
-| vout_full_load (locked), Vin 1.08 V | 0.839 V, missed | ff_hot, high range |
-| VOUT at 6 mA and 1.2 mA, Vin 1.08 V | 0.802 V and 0.819 V, missed | ff_hot |
-| limit-loop margin | no operating point | ff_cold, low range, 20 and 200 pF |
-| release peak | 1.313 V, missed (19 of 76 values over 0.99 V) | ff_cold, 50 uA, high range, 20 pF |
-| VOUT 10 us after the release | 0.837 V, missed | ff_hot, full load, high range |
-
-The misses at full load and at ff_hot come from the limit acting in regulation at Vin 1.08 V, where the
-segments are close to triode. The slice was the one committed here. current_limit had the range leg
-and, in place of the weak PMOS pull-up, the rhigh of 0.5u by 300u (the runs are in the main checkout's
-build/scratch/int2, not kept). The limit was kept out of main until these are met. benches/limit_curve.sp (VOUT
-against a swept load conductance into the limit) is added for the datasheet.
+The figures above come from `signoff sim` runs and leaf sweeps in this work's scratch folders (not
+kept). The rows' figures at the five corners are in the README, from the CI run named there.
