@@ -85,6 +85,7 @@ datasheet: layout
 	$(SHEET_SIM) $(FIVE) load_regulation --at range_high=0,1 --out $(SHEET)/regulation
 	$(SHEET_SIM) $(FIVE) line_regulation line_step load_step_edges --out $(SHEET)/transient
 	$(SHEET_SIM) $(FIVE) startup_time --at ramp=1e-6,1e-5,1e-4 --at cload=2e-10 --out $(SHEET)/startup
+	$(SHEET_SIM) limit_curve --corner tt,ss_cold,ff_hot --at range_high=0,1 --out $(SHEET)/limit
 	-$(SHEET_SIM) $(FIVE) quiescent --at range_high=0,1 --out $(SHEET)/quiescent
 	$(SHEET_SIM) loop --corner ff_cold --at cload=2e-10 --at range_high=1 --out $(SHEET)/loop
 	$(PYTHON) doc/datasheet.py --run "$(RUN)"

@@ -9,18 +9,17 @@ Vsup sup 0 {vdd}
 Vgrade grade 0 {-ln(top)}
 Bload vout 0 i = v(vout) * exp(v(grade))
 Xdut vin 0 vout vref ibias range rapsrc
+.dc Vgrade {-ln(top)} 0 0.02
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(grade)
-let start = v(grade)[0]
-dc vgrade $&start 0 0.02
+run
 let iload_ma = v(vout) * exp(v(grade)) * 1e3
 let vout_v = v(vout)
 wrdata limit_curve.txt iload_ma vout_v
-let last = length(vout_v) - 1
-echo "short_ma = $&iload_ma[$&last]"
-echo "iload_max_ma = $&{vecmax(iload_ma)}"
+let iload_max = vecmax(iload_ma)
+echo "iload_max_ma = $&iload_max"
 .endc
 .end

@@ -302,6 +302,19 @@ START_OFF = [
 # figures that a bench prints in volts and the table gives in millivolts
 START_OFF_SCALE = {("off_state", "vout_off"): 1e3}
 
+# the current limit at each corner, from the sign-off runs, in the form of START_OFF
+LIMIT = [
+    ("Output current in a 1 ohm short, high range", "short", "short_ma", "mA",
+     "20 us into the short from 5 mA, 20 and 200 pF", {"range_high": 1}),
+    ("Output current in a 1 ohm short, low range", "short", "short_ma", "mA",
+     "20 us into the short from 1 mA, 20 and 200 pF", {"range_high": 0}),
+    ("VIN current 1 us into the short against 20 us", "short", "short_settle_pct", "%",
+     "both ranges, 20 and 200 pF", {}),
+    ("VOUT peak after a released short", "release", "release_peak", "V",
+     "10 us short released into full load or 50 uA, both ranges, 20 and 200 pF", {}),
+]
+LIMIT_CURVE_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
 # model estimates of the output noise, from .noise of the whole regulator
 NOISE = [
     ("Output noise density at 1 kHz", "noise_1khz_nv", "nV/rtHz"),
@@ -764,10 +777,10 @@ def offset_sentences(sources, further, specs):
             f"{number(room, 3)} mV from 0.9 V to the nearer limit of the mean plus and minus three sigma row."]
 
 
-def start_off_rows(sources):
-    """One row a figure of START_OFF: its conditions and the largest value at each of the five corners."""
+def start_off_rows(sources, figures=START_OFF):
+    """One row a figure of START_OFF (or LIMIT): its conditions and the largest value at each of the five corners."""
     rows = []
-    for label, bench, figure, unit, conditions, wanted in START_OFF:
+    for label, bench, figure, unit, conditions, wanted in figures:
         runs = matching([run for folder in sources.signoff for run in read_runs(folder, bench)], **wanted)
         scale = START_OFF_SCALE.get((bench, figure), 1)
         row = [label, conditions]
@@ -984,6 +997,21 @@ def plot_start_ramps(sources, out, plt):
     save(figure, out / "startup_ramps.png")
 
 
+def plot_limit_curve(sources, out, plt):
+    runs = read_runs(sources.datasheet / "limit", "limit_curve")
+    figure, axes = small_figure(plt)
+    for range_high, style in ((1, "-"), (0, "--")):
+        for corner in LIMIT_CURVE_CORNERS:
+            run = first_run(matching(runs, range_high=range_high), corner, "limit_curve.txt")
+            curve = read_columns(run.folder / "limit_curve.txt")
+            axes.plot(curve["iload_ma"], curve["vout_v"], linestyle=style, linewidth=0.9,
+                      label=f"{corner}, {'high' if range_high else 'low'} range")
+    axes.set_xlabel("load current (mA)")
+    axes.set_ylabel("VOUT (V)")
+    axes.legend(fontsize=7)
+    save(figure, out / "limit_curve.png")
+
+
 def pyplot():
     import matplotlib
 
@@ -1008,6 +1036,7 @@ def plots(sources, out, over_load):
     result = plot_loop(sources, out, plt)
     plot_transient(sources, out, plt)
     plot_start_ramps(sources, out, plt)
+    plot_limit_curve(sources, out, plt)
     return result
 
 
@@ -1110,6 +1139,24 @@ def write(sources, out, with_plots=True):
         text += [table(["Block", "Area (um2)"], area_rows), "",
                  f"Areas from the drawn layout, as `signoff run signoff/core.toml` reports them in "
                  f"{relative(sources.core)}. The pass device and the divider are not drawn.", ""]
+
+    text += ["## Current limit", "",
+             "A second sense slice in the pass device carries 1/64 of each segment's current into current_limit, "
+             "which compares it with a threshold of 22 uA from NBIAS, 1.4 mA a segment. Above it a PMOS clamp pulls "
+             "GATE up against the error amplifier. In a short the slice reads less of the segment's current than in "
+             "regulation, so the current goes on rising as VOUT falls, to the short currents below. A capacitor from VOUT into the slice's node makes the clamp "
+             "hold GATE while VOUT climbs out of a released short, until the error amplifier leaves its rail.",
+             "",
+             f"The worst value at each corner over the named conditions, from {describe_signoff(sources.signoff)}.",
+             "",
+             table(["Figure", "Conditions"] + CORNERS + ["Unit", "Bench"], start_off_rows(sources, LIMIT)),
+             ""]
+    if loop_case is not None:
+        text += ["VOUT against a load conductance swept from the top of each range to 1 ohm, at VIN 1.2 V "
+                 "(`limit_curve`).",
+                 "",
+                 "![VOUT into the current limit](limit_curve.png)",
+                 ""]
 
     text += ["## Start-up and the off state", "",
              "refbuf holds VBUF near 0 V until BIAS_OK and then ramps it to VREF, so VOUT rises without overshoot "

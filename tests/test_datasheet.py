@@ -214,3 +214,19 @@ def test_start_off_rows_largest_at_each_corner(tmp_path, order):
     assert rows["VOUT in the off state"][2 + corners.index("tt")] == datasheet.MISSING
     assert rows["Start-up time, VIN ramp of 1 us"][2 + corners.index("tt")] == "12.6"
     assert rows["VOUT peak at start-up, VIN ramp of 100 us"][2 + corners.index("tt")] == datasheet.MISSING
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_rows_split_by_range(tmp_path, order):
+    cases = [("ff_hot_a", {"range_high": 1, "cload": 2e-11}, {"short_ma": 9.83, "short_settle_pct": 0.04}),
+             ("ff_hot_b", {"range_high": 1, "cload": 2e-10}, {"short_ma": 9.84, "short_settle_pct": 0.05}),
+             ("ff_hot_c", {"range_high": 0, "cload": 2e-11}, {"short_ma": 2.03, "short_settle_pct": 0.09})]
+    for name, params, figures in cases[::order]:
+        start_off_run(tmp_path, "short", name, params, figures)
+    sources = datasheet.Sources([tmp_path], tmp_path, tmp_path, tmp_path)
+    rows = {row[0]: row for row in datasheet.start_off_rows(sources, datasheet.LIMIT)}
+    column = 2 + datasheet.CORNERS.index("ff_hot")
+    assert rows["Output current in a 1 ohm short, high range"][column] == "9.84"
+    assert rows["Output current in a 1 ohm short, low range"][column] == "2.03"
+    assert rows["VIN current 1 us into the short against 20 us"][column] == "0.0900"
+    assert rows["VOUT peak after a released short"][column] == datasheet.MISSING
