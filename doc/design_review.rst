@@ -20,8 +20,8 @@ CI run's figures for the same rows.
 
 Findings 21 to 25 come from the review of the plan for protection, start-up and the drawn power
 stage. Their figures come from diagnostic runs on the extracted core at the commit named in each row.
-The current limit and the drawn power stage are not in the product yet, so findings 22 to 24 and part
-of 25 have no run that covers them, and their rows say so.
+The drawn power stage is not in the product yet, so findings 23 and 24 have no run that covers them,
+and their rows say so.
 
 Figures in findings 10 to 14, B3 and B4 come from the CI run of 2026-12-24 on the extracted core
 (``signoff run`` of ``signoff/rapsrc.toml``, ``signoff/crossings.toml`` and ``signoff/core.toml``),
@@ -298,11 +298,13 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        after the release, while the limit's leftover current charges 20 pF in nanoseconds.
      - A short-current window of 1.5 to 2.5 times the top of each range, and a release row at 20 and
        200 pF, both ranges, to full load and to 50 uA.
-     - Not covered in the product. A first cut of the limit, kept on the branch limit, was run once
-       on the soft start and off state at the five corners: it holds the short inside the window (9.0
-       to 10.5 mA high, 1.86 to 2.13 mA low) and still overshoots to 1.31 V after a release into 50 uA
-       (ff_cold, 20 pF), so the recovery from the rail needs a change of its own
-       (``doc/failures/current_limit-release-and-operating-point.md``).
+     - The rows short_current_high_range, short_current_low_range and release_peak at the five
+       corners (``signoff sim`` of short and release at commit fce8b9e): the short holds 9.47 to
+       10.31 mA in the high range and 1.94 to 2.11 mA in the low range, and released into full load or
+       50 uA at 20 and 200 pF VOUT peaks at 0.908 V at worst (ss_cold, 50 uA, 200 pF). The first cut
+       overshot to 1.31 V into 50 uA at 20 pF. The clamp let go as VOUT rose and the amplifier took 80 to
+       250 ns to leave its rail, so 1.5 pF from VOUT through 10 kOhm into ILIM now holds the clamp on
+       while VOUT climbs (``doc/failures/current_limit-release-and-operating-point.md``).
    * - 23
      - medium
      - Extraction here is capacitance only, so removing the pass device's estimated strap and
@@ -327,5 +329,8 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        without it, and the overload resistor set from the short current measured in the same deck.
      - The start-up time is covered by the rows startup_time_fast_ramp and
        startup_time_fast_ramp_low_range at the five corners, 20 and 200 pF: 7.4 to 20.2 us against
-       40 us (``signoff sim`` at commit 94a325f, ``doc/failures/refbuf-startup-peak.md``). The clamp
-       and the overload resistor come with the current limit, which is not in the product yet.
+       40 us (``signoff sim`` at commit 94a325f, ``doc/failures/refbuf-startup-peak.md``). The idle clamp
+       and slice cost 0.09 to 0.40 dB of PSR at 1 MHz at 5 mA over the five corners against a copy
+       without them (``doc/current_limit.md``). The limit-loop bench sets its overload resistor to
+       0.45 V over the short current it measures first, and the row limit_loop_pm reads 64.3 degrees
+       at worst (ss_cold, high range, 20 pF, ``signoff sim`` at commit fce8b9e).
