@@ -9,9 +9,10 @@ rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V fro
             ▲ VBR           FB ◄── divider (VOUT/3) ◄───────────────────────┘
  IBIAS ─► bias_gen ──► NBIAS PBIAS NCAS PCAS VBR BIAS_OK ──► every block
  RANGE_HIGH ─────────────────► error_amp legs, pass segments
+ pass_device ──ILIM──► current_limit ──► clamps GATE in overload
 ```
 
-Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device and the divider stay schematic with their estimated wire loads. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the offset budget in `doc/offset.md`, the model of the rejection paths and of the VOUT error from mismatch (`model/psr.py`, `model/offset.py`, the bench `model`) in `doc/model.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
+Every block is a hand-written SPICE subcircuit in `netlist/`, sized from gm/ID tables (`sizing/gmid.py`), with the table value beside each device. `netlist/rapsrc.spice` joins them with estimated wire loads. The core (bias_gen, ripple_amp, refbuf and error_amp) is also drawn by `layout/core.py` with the kit's PCells, and the Core layout document describes its floorplan. Each drawn block's extracted netlist replaces its schematic in every bench, while the pass device, the divider and the current limit stay schematic with their estimated wire loads until the power stage is drawn. The datasheet, with every figure's source and run, is `doc/datasheet.md`. The pins are in `doc/pins.md`, the design review in `doc/design_review.rst`, the current limit in `doc/current_limit.md`, the offset budget in `doc/offset.md`, the model of the rejection paths and of the VOUT error from mismatch (`model/psr.py`, `model/offset.py`, the bench `model`) in `doc/model.md`, the runs at the crossings of process, passives, supply and temperature in `doc/crossings.md`, and each design failure met on the way in `doc/failures/`.
 
 The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow and no logic fault.
 
@@ -25,7 +26,8 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 | ripple_amp | a cascoded stack of L 0.5u PMOS fingers like the VBR diode on VIN minus VBR, with a one-finger replica whose current returns four times over out of INJ through long NMOS devices. The return's corner is the diode's gm against an NMOS capacitor, about 0.45 MHz |
 | refbuf | unity-gain telescopic buffer with a PMOS pair, a balanced cascoded NMOS mirror and INJ at the diode node. Its tail has fixed fingers on PBIAS and adaptive fingers on NADP, and a share of both (6 of 16 fingers) that the low range switches off, so the injection at VBUF follows load and range. A soft start holds VBUF near 0 V until BIAS_OK and then ramps it to VREF in 6 to 17 us, through a third PMOS beside the VREF device that is off once the ramp is past VREF |
 | error_amp | folded cascode with a PMOS pair, gain-boosted NMOS cascodes, Cc from VOUT into the fold node and a damping network of 1.8 pF from GATE to VIN, both switched with the range (8.0 pF and 2.4 kOhm in the high range, 5.8 pF and 4.8 kOhm in the low range), range legs switched in series, and while BIAS_OK is low a hold-off of GATE and a discharge of VOUT (an NMOS on an inverter that runs from VIN), so with IBIAS at zero VOUT rests below 5 mV |
-| pass_device | five 64 um sg13_lv_pmos segments, four of them switched in over about 1 us by RANGE_HIGH, a leakage-tracking bleeder, and a sense slice (one 1 um finger beside segment 1, its drain held at VOUT by a cascode) whose current ISENSE is the pass device's current over 64 per segment on |
+| pass_device | five 64 um sg13_lv_pmos segments, four of them switched in over about 1 us by RANGE_HIGH, a leakage-tracking bleeder, and two sense slices (1 um fingers beside segment 1, their drains held at VOUT by cascodes) whose currents ISENSE and ILIM are the pass device's current over 64 per segment on. A capacitor of 1.5 pF from VOUT through 10 kOhm lifts ILIM while VOUT climbs out of a short |
+| current_limit | compares ILIM with 22 uA from NBIAS (1.4 mA a segment) on the PMOS side, where the idle clamp leaks little even at ff 105 C, and above the threshold clamps GATE toward VIN with a gain of about 5 (low range) or 15 (high range) against the error amplifier's sink |
 | divider | three 33.4 kOhm rppd units with end dummies, FB = VOUT / 3 |
 
 ## Pins
@@ -42,8 +44,6 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 ## Results
 
 All figures come from one run of `.ci/run` on a clean clone of commit 834630d (2026-12-25), with an empty HOME and PYTHON_EXE set to the layout interpreter, which took 1354 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the other 23 are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
-
-The current limit is not in the product yet. A first cut is kept on the branch limit, and `signoff/pending` lists it with what it still misses.
 
 The worst loop margin is 50.49 deg in `signoff/rapsrc.toml` (ff_hot, 200 pF, low range). In `signoff/core.toml` the drawn buffer's loop keeps 49.58 deg (ff_cold). The datasheet's loop section gives the margin at each load, range and load capacitance.
 
