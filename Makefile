@@ -33,9 +33,14 @@ snapshot: layout
 rules: layout
 	$(PYTHON) -m layout.rules build/layout/*.gds
 
+# The drawn core's run leaves most cores idle (DRC, LVS, extraction, a few benches), so it runs on two
+# of them beside the whole regulator, and its log follows once both have ended.
 signoff: layout
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml -j 2 > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); regulator=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff run signoff/core.toml"; cat build/core_signoff.log; \
+	[ $$regulator -eq 0 ] && [ $$drawn -eq 0 ]
 	signoff run signoff/crossings.toml
 
 # each bench's time at the typical corner, outside CI

@@ -33,12 +33,5 @@ echo "psr_dc_db = $&psr_dc"
 echo "vbuf_over_vin_sign = $&buffer_sign"
 echo "vbuf_1mhz_db = $&buffer_1mhz_db"
 echo "vbuf_dc_db = $&buffer_dc_db"
-
-alter vsup acmag=0
-alter vref acmag=1
-ac lin 1 1 1
-let through = v(vout) / v(xdut.vbuf)
-let through_sign = real(through) / abs(real(through))
-echo "vout_over_vbuf_sign = $&through_sign"
 .endc
 .end

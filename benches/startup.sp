@@ -3,16 +3,14 @@
 .include netlist/rapsrc.spice
 
 .param iload=5e-3 ramp=10u
-* 5 ns steps at most once IBIAS or VREF arrives late: with IBIAS 20 us late, ss 105 C stopped on
-* 'timestep too small' just after it arrived. A power-up with both present from the start reads the
-* same at 20 ns.
-.param tmax={ibias_delay > 0 || vref_delay > 0 ? 5n : 20n}
-
+* 20 ns steps at most. With IBIAS or VREF 20 us late the peak and the final VOUT read within 0.05 mV
+* of 5 ns steps at ss 0 C, ss 105 C, ff 0 C and ff 105 C, where 5 ns had once been needed because
+* ss 105 C stopped on 'timestep too small' just after IBIAS arrived.
 Vsup sup 0 pwl(0 0 {ramp} {vdd})
 Rload vout 0 {0.9/iload}
 Xdut vin 0 vout vref ibias range rapsrc
 
-.tran 20n 60u 0 {tmax}
+.tran 20n 60u 0 20n
 
 .control
 save v(vout) v(vin)
