@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rapsrc.toml
 CORNER ?= tt
 CROSSINGS := sf fs ss_cold_hv ff_hot_lv sb_cold sb_hot fw_cold fw_hot
-CROSSING_BENCHES := bias_dc bias_start psr psr_quiet buffer_loop error_amp_ac inner_loops loop regulation sense_loop isense
+CROSSING_BENCHES := bias_dc bias_start psr psr_quiet buffer_loop error_amp_ac inner_loops loop regulation sense_loop isense short
 BENCHES := startup regulation psr loop load_step quiescent buffer_loop bias_start range_switch model
 
 .PHONY: all main test unit layout rules snapshot signoff times pending gmid sim crossings datasheet

@@ -43,72 +43,82 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 834630d (2026-12-25), with an empty HOME and PYTHON_EXE set to the layout interpreter, which took 1354 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device and the divider from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because two leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the other 23 are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
+All figures come from one run of `.ci/run` on a clean clone of commit 2b4865b (2026-12-25), with an empty HOME and PYTHON_EXE set to the layout interpreter, which took 1439 s on 8 cores. Every row was judged on the extracted core: bias_gen, ripple_amp, refbuf and error_amp simulate from their drawn layout (capacitance extracted), and the pass device, the divider and the current limit from their schematics with estimated wire loads. The tool's own status line reads "met on the schematic" for these rows because three leaves have no layout. Where gives the corner and the parameters of the worst case. The first fifteen rows are the locked limits of the specification, the other 31 are our own. Every row is met, and each of the three configurations ends SIGNOFF PASS.
 
-The worst loop margin is 50.49 deg in `signoff/rapsrc.toml` (ff_hot, 200 pF, low range). In `signoff/core.toml` the drawn buffer's loop keeps 49.58 deg (ff_cold). The datasheet's loop section gives the margin at each load, range and load capacitance.
+The worst loop margin is 50.93 deg in `signoff/rapsrc.toml` (ff_hot, 200 pF, low range). In `signoff/core.toml` the drawn buffer's loop keeps 49.58 deg (ff_cold). The datasheet's loop section gives the margin at each load, range and load capacitance.
 
 | Row | Limit | Worst | Where | Judged on | Status |
 |---|---|---|---|---|---|
-| Vout after power-up, 5 mA, high range, typical corner | at least 0.882, at most 0.918 V | 0.89936 V | tt cload=2e-11 range_high=1 | extracted core | met |
-| Vout after power-up, 5 mA, high range, every corner | at least 0.882, at most 0.918 V | 0.89804 V | ff_hot cload=2e-11 range_high=1 | extracted core | met |
-| Vout within 0.9 V +-2% in both ranges at full load, Vin 1.08 V | at least 0.882, at most 0.918 V | 0.89249 V | ff_hot cload=2e-11 range_high=0 vdd=1.08 | extracted core | met |
-| PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -36.933 dB | ss_cold cload=2e-10 range_high=1 vdd=1.2 | extracted core | met |
-| PSR at DC, 5 mA, Vin 1.2 V | at most -50 dB | -63.321 dB | ff_hot cload=2e-11 range_high=1 vdd=1.2 | extracted core | met |
-| Loop phase margin from 50 uA to the top of each range | at least 45 deg | 50.493 deg | ff_hot cload=2e-10 range_high=0 | extracted core | met |
-| Undershoot for a 0.5 to 5 mA step with 100 ns edges into 200 pF | at most 150 mV | 53.131 mV | ss_hot cload=2e-10 range_high=1 | extracted core | met |
-| Vout within +-3% in every mismatch sample, Vin 1.08 V, slow and cold, 5 mA, no trim | at least 0.873, at most 0.927 V | 0.88857 V | ss_cold cload=2e-11 range_high=1 vdd=1.08 sample 3 | extracted core | met |
-| Quiescent current in the high range, typical corner | at most 180 uA | 134.36 uA | tt range_high=1 | extracted core | met |
-| Stretch: PSR at 1 MHz at the typical corner | at most -40 dB | -44.343 dB | tt cload=2e-10 range_high=1 vdd=1.2 | extracted core | met (stretch) |
-| Reference buffer phase margin, loaded by the error amplifier input | at least 45 deg | 49.579 deg | ff_cold | extracted core | met |
+| Vout after power-up, 5 mA, high range, typical corner | at least 0.882, at most 0.918 V | 0.89935 V | tt cload=2e-11 range_high=1 | extracted core | met |
+| Vout after power-up, 5 mA, high range, every corner | at least 0.882, at most 0.918 V | 0.89748 V | ff_hot cload=2e-11 range_high=1 | extracted core | met |
+| Vout within 0.9 V +-2% in both ranges at full load, Vin 1.08 V | at least 0.882, at most 0.918 V | 0.89187 V | ff_hot cload=2e-11 range_high=0 vdd=1.08 | extracted core | met |
+| PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -36.853 dB | ss_cold cload=2e-10 range_high=1 vdd=1.2 | extracted core | met |
+| PSR at DC, 5 mA, Vin 1.2 V | at most -50 dB | -59.551 dB | ff_hot cload=2e-11 range_high=1 vdd=1.2 | extracted core | met |
+| Loop phase margin from 50 uA to the top of each range | at least 45 deg | 50.934 deg | ff_hot cload=2e-10 range_high=0 | extracted core | met |
+| Undershoot for a 0.5 to 5 mA step with 100 ns edges into 200 pF | at most 150 mV | 53.262 mV | ss_hot cload=2e-10 range_high=1 | extracted core | met |
+| Vout within +-3% in every mismatch sample, Vin 1.08 V, slow and cold, 5 mA, no trim | at least 0.873, at most 0.927 V | 0.91163 V | ss_cold cload=2e-11 range_high=1 vdd=1.08 sample 17 | extracted core | met |
+| Quiescent current in the high range, typical corner | at most 180 uA | 138.08 uA | tt range_high=1 | extracted core | met |
+| Stretch: PSR at 1 MHz at the typical corner | at most -40 dB | -43.974 dB | tt cload=2e-10 range_high=1 vdd=1.2 | extracted core | met (stretch) |
+| Reference buffer phase margin, loaded by the error amplifier input | at least 45 deg | 49.584 deg | ff_cold | extracted core | met |
 | Worst phase margin of the inner feedback loops: the error amplifier's gain boosters and the bias generator's regulated cascode | at least 45 deg | 85.777 deg | ff_cold range_high=1 | extracted core | met |
 | Supply-tracking bias generator settles after a VIN ramp of 1 us or 100 us | at most 20 us | 0.021166 us | ss_hot ramp=1e-06 | extracted core | met |
-| Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | 0.0627 dB | tt cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
-| Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -36.967 dB | ss_cold cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
-| Vout within 2% at 50 uA in both ranges, every corner | at least 0.882, at most 0.918 V | 0.90677 V | ff_hot cload=2e-11 iload=5e-05 range_high=1 | extracted core | met |
-| Loop phase margin of at least 50 deg from 50 uA to the top of each range, 5 deg over the specification's row | at least 50 deg | 50.493 deg | ff_hot cload=2e-10 range_high=0 | extracted core | met |
-| Vout within 5% while RANGE_HIGH changes under 1 mA | at least 0.855, at most 0.945 V | 0.86034 V | ff_hot cload=2e-10 | extracted core | met |
+| Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | 0.0573 dB | ff_cold cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
+| Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -36.886 dB | ss_cold cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
+| Vout within 2% at 50 uA in both ranges, every corner | at least 0.882, at most 0.918 V | 0.90668 V | ff_hot cload=2e-11 iload=5e-05 range_high=1 | extracted core | met |
+| Loop phase margin of at least 50 deg from 50 uA to the top of each range, 5 deg over the specification's row | at least 50 deg | 50.934 deg | ff_hot cload=2e-10 range_high=0 | extracted core | met |
+| Vout within 5% while RANGE_HIGH changes under 1 mA | at least 0.855, at most 0.945 V | 0.86045 V | ff_hot cload=2e-10 | extracted core | met |
 | Vout stays below 0.99 V when IBIAS arrives 20 us after VIN | at most 0.99 V | 0.89945 V | ss_cold cload=2e-10 ibias_delay=2e-05 range_high=1 | extracted core | met |
 | Vout stays below 0.99 V when VREF arrives 20 us after VIN | at most 0.99 V | 0.89999 V | ff_cold cload=2e-10 range_high=1 vref_delay=2e-05 | extracted core | met |
-| Mean plus and minus three sigma of Vout within 0.9 V +-2% over the mismatch samples, Vin 1.08 V, slow and cold, 5 mA | at least 0.882, at most 0.918 V | 0.88411 V | ss_cold cload=2e-11 range_high=1 vdd=1.08, 3sigma of 30 samples | extracted core | met |
-| PSR at 1 MHz in every mismatch sample at the two worst PSR corners, 5 mA, Vin 1.2 V, 200 pF | at most -30 dB | -35.287 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 sample 22 | extracted core | met |
-| PSR at 1 MHz at 50 uA, 200 uA and 1 mA in the low range, Vin 1.2 V | at most -30 dB | -31.478 dB | ff_hot cload=2e-10 iload=0.001 range_high=0 vdd=1.2 | extracted core | met |
-| PSR at 1 MHz at 50 uA and 1 mA in the high range, Vin 1.2 V, beside the row at 5 mA | at most -30 dB | -40.161 dB | ff_hot cload=2e-10 iload=5e-05 range_high=1 vdd=1.2 | extracted core | met |
-| PSR at 1 MHz in every mismatch sample at 1 mA in the low range, slow and hot, Vin 1.2 V, 200 pF | at most -30 dB | -34.375 dB | ss_hot cload=2e-10 iload=0.001 range_high=0 vdd=1.2 sample 17 | extracted core | met |
-| Peak gain over frequency of the sense loop GATE, ISENSE, NADP, VBUF, at 50 uA and the top of each range | at most 0.3  | 0.01176  | ff_hot full=0 range_high=0 | extracted core | met |
-| ISENSE against the pass device's current over N, from 500 uA to the top of each range | at most 20 % | 6.1554 % | ff_hot range_high=1 | extracted core | met |
-| Undershoot for a 50 uA to 5 mA step with 100 ns edges | at most 150 mV | 76.505 mV | ss_hot cload=2e-10 light=5e-05 range_high=1 | extracted core | met |
-| Overshoot for a 5 mA to 50 uA step with 100 ns edges | at most 150 mV | 122.6 mV | ss_hot cload=2e-11 light=5e-05 range_high=1 | extracted core | met |
-| Model PSR at 1 MHz against the transistors at 50 uA in the low range, Vin 1.2 V | at most 3 dB | 0.1047 dB | tt cload=2e-10 iload=5e-05 range_high=0 vdd=1.2 | model on the extracted core | met |
+| Mean plus and minus three sigma of Vout within 0.9 V +-2% over the mismatch samples, Vin 1.08 V, slow and cold, 5 mA | at least 0.882, at most 0.918 V | 0.88314 V | ss_cold cload=2e-11 range_high=1 vdd=1.08, 3sigma of 30 samples | extracted core | met |
+| PSR at 1 MHz in every mismatch sample at the two worst PSR corners, 5 mA, Vin 1.2 V, 200 pF | at most -30 dB | -34.806 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 sample 22 | extracted core | met |
+| PSR at 1 MHz at 50 uA, 200 uA and 1 mA in the low range, Vin 1.2 V | at most -30 dB | -31.565 dB | ff_hot cload=2e-10 iload=0.001 range_high=0 vdd=1.2 | extracted core | met |
+| PSR at 1 MHz at 50 uA and 1 mA in the high range, Vin 1.2 V, beside the row at 5 mA | at most -30 dB | -39.828 dB | ff_hot cload=2e-10 iload=5e-05 range_high=1 vdd=1.2 | extracted core | met |
+| PSR at 1 MHz in every mismatch sample at 1 mA in the low range, slow and hot, Vin 1.2 V, 200 pF | at most -30 dB | -33.896 dB | ss_hot cload=2e-10 iload=0.001 range_high=0 vdd=1.2 sample 17 | extracted core | met |
+| Peak gain over frequency of the sense loop GATE, ISENSE, NADP, VBUF, at 50 uA and the top of each range | at most 0.3  | 0.01171  | ff_hot full=0 range_high=0 | extracted core | met |
+| ISENSE against the pass device's current over N, from 500 uA to the top of each range | at most 20 % | 6.1547 % | ff_hot range_high=1 | extracted core | met |
+| Undershoot for a 50 uA to 5 mA step with 100 ns edges | at most 150 mV | 76.797 mV | ss_hot cload=2e-10 light=5e-05 range_high=1 | extracted core | met |
+| Overshoot for a 5 mA to 50 uA step with 100 ns edges | at most 150 mV | 121.95 mV | ss_hot cload=2e-11 light=5e-05 range_high=1 | extracted core | met |
+| Model PSR at 1 MHz against the transistors at 50 uA in the low range, Vin 1.2 V | at most 3 dB | 0.382 dB | tt cload=2e-10 iload=5e-05 range_high=0 vdd=1.2 | model on the extracted core | met |
 | Vout peak during start-up after a VIN ramp of 1 us, 5 mA | at most 0.95 V | 0.89945 V | ss_cold cload=2e-11 ramp=1e-06 range_high=1 | extracted core | met |
 | Vout peak during start-up after a VIN ramp of 1 us, low range at 1 mA | at most 0.95 V | 0.89845 V | ss_cold cload=2e-11 iload=0.001 ramp=1e-06 range_high=0 | extracted core | met |
 | Vout peak during start-up after a VIN ramp of 100 us, 5 mA | at most 0.95 V | 0.92293 V | ss_cold cload=2e-10 ramp=0.0001 range_high=1 | extracted core | met |
-| Vout within 0.9 V +-2% from 40 us after a VIN ramp of 1 us begins, 5 mA, in the runs of the peak row | at most 40 us | 20.173 us | ss_hot cload=2e-11 ramp=1e-06 range_high=1 | extracted core | met |
-| Vout within 0.9 V +-2% from 40 us after a VIN ramp of 1 us begins, low range at 1 mA | at most 40 us | 19.657 us | ss_hot cload=2e-10 iload=0.001 ramp=1e-06 range_high=0 | extracted core | met |
+| Vout within 0.9 V +-2% from 40 us after a VIN ramp of 1 us begins, 5 mA, in the runs of the peak row | at most 40 us | 20.185 us | ss_hot cload=2e-10 ramp=1e-06 range_high=1 | extracted core | met |
+| Vout within 0.9 V +-2% from 40 us after a VIN ramp of 1 us begins, low range at 1 mA | at most 40 us | 19.663 us | ss_hot cload=2e-10 iload=0.001 ramp=1e-06 range_high=0 | extracted core | met |
 | Vout peak when IBIAS arrives 20 us after VIN, which is the enable | at most 0.95 V | 0.89945 V | ss_cold cload=2e-11 ibias_delay=2e-05 range_high=1 | extracted core | met |
-| Vout with IBIAS held at zero and no load but the divider, both ranges, every corner, 200 pF | at most 0.05 V | 0.0031986 V | ff_hot cload=2e-10 range_high=0 | extracted core | met |
-| Current from VIN into the regulator with IBIAS held at zero, typical corner | at most 1 uA | 0.077285 uA | tt cload=2e-10 range_high=0 | extracted core | met |
+| Vout with IBIAS held at zero and no load but the divider, both ranges, every corner, 200 pF | at most 0.05 V | 0.0031984 V | ff_hot cload=2e-10 range_high=0 | extracted core | met |
+| Current from VIN into the regulator with IBIAS held at zero, typical corner | at most 1 uA | 0.080946 uA | tt cload=2e-10 range_high=0 | extracted core | met |
+| Output current 20 us into a 1 ohm short from 5 mA, high range, every corner | at least 7.5, at most 12.5 mA | 9.472 mA | ss_hot cload=2e-11 range_high=1 | extracted core | met |
+| Output current 20 us into a 1 ohm short from 1 mA, low range, every corner | at least 1.5, at most 2.5 mA | 2.1086 mA | ff_cold cload=2e-11 range_high=0 | extracted core | met |
+| VIN current 1 us into the short against its value at 20 us, both ranges | at most 20 % | 0.09503 % | ss_cold cload=2e-10 range_high=1 | extracted core | met |
+| Vout within 2% at 1.2 times the top of the high range (6 mA), Vin 1.08 V, where the limit must not act | at least 0.882, at most 0.918 V | 0.89594 V | ff_hot cload=2e-10 iload=0.006 range_high=1 vdd=1.08 | extracted core | met |
+| Vout within 2% at 1.2 times the top of the low range (1.2 mA), Vin 1.08 V, where the limit must not act | at least 0.882, at most 0.918 V | 0.89087 V | ff_hot cload=2e-10 iload=0.0012 range_high=0 vdd=1.08 | extracted core | met |
+| Current-limit loop phase margin, opened at ILIM, in a 1 ohm short and at the overload that leaves 0.45 V at the short's current | at least 45 deg | 64.315 deg | ss_cold cload=2e-11 range_high=1 | extracted core | met |
+| Vout peak after a 10 us short is released into full load or 50 uA, both ranges | at most 0.99 V | 0.90839 V | ss_cold cload=2e-10 full=0 range_high=1 | extracted core | met |
+| Vout within 2% 10 us after a 10 us short is released into full load or 50 uA, both ranges | at least 0.882, at most 0.918 V | 0.89227 V | ff_hot cload=2e-11 full=1 range_high=0 | extracted core | met |
 
-The crossing rows of `signoff/crossings.toml` (sb_hot, fw_cold, fw_hot, ss_cold_hv and ff_hot_lv, and sf_hot for the off state, on the extracted core) are all met:
+The crossing rows of `signoff/crossings.toml` (sb_hot, fw_cold, fw_hot, ss_cold_hv and ff_hot_lv, and sf_hot for the off state and the short current, on the extracted core) are all met:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| PSR at 1 MHz with process and passives crossed, 5 mA, Vin 1.2 V | at most -30 dB | -33.689 dB | sb_hot cload=2e-10 range_high=1 vdd=1.2 |
-| PSR at DC with process and passives crossed, 5 mA, Vin 1.2 V | at most -50 dB | -61.519 dB | sb_hot cload=2e-11 range_high=1 vdd=1.2 |
-| Loop phase margin from 50 uA to the top of each range, process and passives crossed | at least 45 deg | 52.515 deg | ss_cold_hv cload=2e-11 range_high=1 |
-| Loop phase margin of at least 50 deg from 50 uA to the top of each range, process and passives crossed | at least 50 deg | 52.515 deg | ss_cold_hv cload=2e-11 range_high=1 |
-| Vout within 2% at 50 uA in both ranges, process and passives crossed | at least 0.882, at most 0.918 V | 0.90636 V | sb_hot cload=2e-11 iload=5e-05 range_high=1 |
-| PSR at 1 MHz at 50 uA, 200 uA and 1 mA in the low range, process and passives crossed, Vin 1.2 V | at most -30 dB | -31.188 dB | fw_hot cload=2e-10 iload=0.0002 range_high=0 vdd=1.2 |
-| PSR at 1 MHz at 50 uA and 1 mA in the high range, process and passives crossed, Vin 1.2 V | at most -30 dB | -35.312 dB | sb_hot cload=2e-10 iload=5e-05 range_high=1 vdd=1.2 |
+| PSR at 1 MHz with process and passives crossed, 5 mA, Vin 1.2 V | at most -30 dB | -33.505 dB | sb_hot cload=2e-10 range_high=1 vdd=1.2 |
+| PSR at DC with process and passives crossed, 5 mA, Vin 1.2 V | at most -50 dB | -59.551 dB | ff_hot_lv cload=2e-11 range_high=1 vdd=1.2 |
+| Loop phase margin from 50 uA to the top of each range, process and passives crossed | at least 45 deg | 52.328 deg | ss_cold_hv cload=2e-11 range_high=1 |
+| Loop phase margin of at least 50 deg from 50 uA to the top of each range, process and passives crossed | at least 50 deg | 52.328 deg | ss_cold_hv cload=2e-11 range_high=1 |
+| Vout within 2% at 50 uA in both ranges, process and passives crossed | at least 0.882, at most 0.918 V | 0.90635 V | sb_hot cload=2e-11 iload=5e-05 range_high=1 |
+| PSR at 1 MHz at 50 uA, 200 uA and 1 mA in the low range, process and passives crossed, Vin 1.2 V | at most -30 dB | -31.303 dB | fw_hot cload=2e-10 iload=0.0002 range_high=0 vdd=1.2 |
+| PSR at 1 MHz at 50 uA and 1 mA in the high range, process and passives crossed, Vin 1.2 V | at most -30 dB | -35.084 dB | sb_hot cload=2e-10 iload=5e-05 range_high=1 vdd=1.2 |
 | Vout peak during start-up after a VIN ramp of 1 us, both ranges at the top of the range, process and passives crossed | at most 0.95 V | 0.8996 V | ss_cold_hv cload=2e-11 ramp=1e-06 range_high=1 |
 | Vout with IBIAS held at zero and no load but the divider, process and passives crossed and at sf, 105 C, 1.32 V | at most 0.05 V | 0.0032982 V | ff_hot_lv cload=2e-10 range_high=1 |
+| Output current 20 us into a 1 ohm short from 5 mA, high range, process and passives crossed and at sf, 105 C, 1.32 V | at least 7.5, at most 12.5 mA | 9.4321 mA | sb_hot cload=2e-11 range_high=1 |
+| Output current 20 us into a 1 ohm short from 1 mA, low range, process and passives crossed and at sf, 105 C, 1.32 V | at least 1.5, at most 2.5 mA | 2.0979 mA | fw_cold cload=2e-11 range_high=0 |
 
 The drawn core's own rows in `signoff/core.toml` (tt, ss_hot and ff_cold) are all met, and DRC, LVS and extraction pass on the four cells. The drawn areas are 3918 um2 (bias_gen), 1454 um2 (ripple_amp), 7347 um2 (refbuf, with the soft start) and 36131 um2 (error_amp, with the off-state discharge).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Drawn bias generator settles after a VIN ramp of 1 us or 100 us, loaded by the ripple amplifier | at most 20 us | 0.021166 us | ss_hot ramp=1e-06 |
-| Drawn reference buffer phase margin, opened inside the whole regulator | at least 45 deg | 49.579 deg | ff_cold |
-| PSR at 1 MHz with the drawn ripple amplifier in the whole regulator, 5 mA, Vin 1.2 V | at most -30 dB | -37.795 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 |
+| Drawn reference buffer phase margin, opened inside the whole regulator | at least 45 deg | 49.584 deg | ff_cold |
+| PSR at 1 MHz with the drawn ripple amplifier in the whole regulator, 5 mA, Vin 1.2 V | at most -30 dB | -37.489 dB | ss_hot cload=2e-10 range_high=1 vdd=1.2 |
 | Drawn error amplifier's gain boosters and the drawn bias generator's regulated cascode, worst phase margin in both ranges | at least 45 deg | 85.777 deg | ff_cold range_high=1 |
 
 ## Tools and commands
@@ -119,7 +129,7 @@ The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 w
 |---|---|
 | `make` | runs the main benches (startup and psr) at the typical corner and prints their figures |
 | `make layout` | draws the core cells into `build/layout/` with the kit's PCells |
-| `make test` | what CI runs: the unit tests, the layout, our own LU.b and wide-metal measurement, `signoff run` of the drawn core, the whole regulator and the crossing rows, and the pending list |
+| `make test` | what CI runs: the unit tests, the layout, our own LU.b and wide-metal measurement, `signoff run` of the drawn core beside the whole regulator, then of the crossing rows, and the pending list |
 | `make times` | each bench's time at the typical corner, one after the other, outside CI |
 | `make rules` | our own measurement of LU.b and of the wide-metal spacing rule on the drawn GDS |
 | `make snapshot` | redraws the picture of the drawn core in `doc/core.png` |

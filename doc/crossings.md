@@ -45,6 +45,26 @@ Every locked row and every row of our own that these benches carry is met at eve
 
 An earlier sweep of the same kind, before the ripple amplifier was rebuilt, missed PSR at 1 MHz at sb_hot (-30.0 dB with 200 pF). Its cause and fix are in `doc/failures/ripple_amp-tracking.md`, which also holds PSR and the quiet path at every crossing before and after.
 
+## Current limit
+
+The current limit came after that sweep, so its shortest bench, the short, was run on its own at the
+eight crossings in both ranges at 20 pF (`signoff sim benches/crossings_all.toml short --at
+range_high=0,1 --at cload=2e-11 --samples 0`, with the netlists and bench of commit 2b4865b). The short stays inside both windows
+(7.5 to 12.5 mA and 1.5 to 2.5 mA) at every crossing, and the VIN current 1 us into it is within 0.12%
+of its value at 20 us. `make crossings` now runs the short too, but `measure.crossings` does not yet
+tabulate it.
+
+| Corner | Short, high range (mA) | Short, low range (mA) |
+|---|---|---|
+| sf | 9.68 | 1.98 |
+| fs | 10.21 | 2.09 |
+| ss_cold_hv | 9.88 | 2.02 |
+| ff_hot_lv | 9.75 | 2.00 |
+| sb_cold | 9.84 | 2.01 |
+| sb_hot | 9.43 | 1.93 |
+| fw_cold | 10.25 | 2.10 |
+| fw_hot | 9.80 | 2.02 |
+
 ## Rows in CI
 
 `signoff/crossings.toml` keeps the five crossings that came closest or missed before as corners of its own (sb_hot, fw_cold, fw_hot, ss_cold_hv and ff_hot_lv), with rows for PSR at 1 MHz and at DC, the loop margin and VOUT at 50 uA. CI runs it like every configuration in `signoff/`, on the drawn core.
