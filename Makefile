@@ -79,8 +79,9 @@ FIVE := --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 # PSR over load, with the adaptive bias (psr_curve) and with the buffer tail's floor alone (psr_floor)
 LOADS_HIGH := 5e-5,2e-4,5e-4,1e-3,2e-3,5e-3
 LOADS_LOW := 5e-5,2e-4,5e-4,1e-3
-# iq_high_range is a row of the typical corner, and signoff sim judges it at every corner it is given, so the
-# quiescent line goes on past its exit status. A run that printed nothing reads as missing in the datasheet.
+# iq_high_range is a row of the typical corner, and signoff sim judges it at every corner it is given, and the
+# start-up time rows of a 1 us ramp are judged at 10 and 100 us too, so those two lines go on past their exit
+# status. A run that printed nothing reads as missing in the datasheet.
 datasheet: layout
 	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=1 --at iload=$(LOADS_HIGH) --out $(SHEET)/psr_high
 	$(SHEET_SIM) $(FIVE) psr_curve --at vdd=1.2 --at range_high=0 --at iload=$(LOADS_LOW) --out $(SHEET)/psr_low
@@ -89,7 +90,7 @@ datasheet: layout
 	$(SHEET_SIM) psr_quiet_curve --corner tt,ss_hot --at vdd=1.2 --out $(SHEET)/psr_quiet
 	$(SHEET_SIM) $(FIVE) load_regulation --at range_high=0,1 --out $(SHEET)/regulation
 	$(SHEET_SIM) $(FIVE) line_regulation line_step load_step_edges --out $(SHEET)/transient
-	$(SHEET_SIM) $(FIVE) startup_time --at ramp=1e-6,1e-5,1e-4 --at cload=2e-10 --out $(SHEET)/startup
+	-$(SHEET_SIM) $(FIVE) startup_time --at ramp=1e-6,1e-5,1e-4 --at cload=2e-10 --out $(SHEET)/startup
 	$(SHEET_SIM) limit_curve --corner tt,ss_cold,ff_hot --at range_high=0,1 --out $(SHEET)/limit
 	-$(SHEET_SIM) $(FIVE) quiescent --at range_high=0,1 --out $(SHEET)/quiescent
 	$(SHEET_SIM) loop --corner ff_cold --at cload=2e-10 --at range_high=1 --out $(SHEET)/loop
