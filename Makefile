@@ -33,17 +33,16 @@ snapshot: layout
 rules: layout
 	$(PYTHON) -m layout.rules build/layout/*.gds
 
-# The drawn core's run and the crossings run on two cores each beside the whole regulator, which keeps
-# every core busy to the end, and their logs follow once all three have ended.
+# The drawn core's run leaves most cores idle (DRC, LVS, extraction, a few benches), so it runs on one
+# core beside the whole regulator, and its log follows once both have ended. With the crossings beside
+# them too, twelve runs on eight cores took longer than the three one after the other.
 signoff: layout
-	signoff run signoff/core.toml -j 2 > build/core_signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/crossings.toml -j 2 > build/crossings_signoff.log 2>&1 & crossings=$$!; \
+	signoff run signoff/core.toml -j 1 > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); regulator=$$?; \
 	wait $$core; drawn=$$?; \
-	wait $$crossings; crossed=$$?; \
 	echo "signoff run signoff/core.toml"; cat build/core_signoff.log; \
-	echo "signoff run signoff/crossings.toml"; cat build/crossings_signoff.log; \
-	[ $$regulator -eq 0 ] && [ $$drawn -eq 0 ] && [ $$crossed -eq 0 ]
+	[ $$regulator -eq 0 ] && [ $$drawn -eq 0 ]
+	signoff run signoff/crossings.toml
 
 # each bench's time at the typical corner, outside CI
 times: layout

@@ -3,9 +3,9 @@
 .include netlist/rapsrc.spice
 
 .param iload={range_high > 0.5 ? 5e-3 : 1e-3} ramp=1u
-* 50 us past the ramp's end shows the 40 us of the start-up row with 10 us to spare. A ramp of
-* 100 us moves VIN by 0.6 mV in 50 ns, so its run takes steps of up to 50 ns.
-.param stop={ramp + 50u} tmax={ramp > 20u ? 50n : 20n}
+* 50 us past the ramp's end shows the 40 us of the start-up row with 10 us to spare. Steps of up to
+* 50 ns read the peak as 20 ns did and the start-up time within 0.03 us (ss 105 C and tt, high range, 20 and 200 pF).
+.param stop={ramp + 50u} tmax=50n
 
 Vsup sup 0 pwl(0 0 {ramp} {vdd})
 Rload vout 0 {0.9/iload}

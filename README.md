@@ -129,7 +129,7 @@ The project needs ngspice (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 w
 |---|---|
 | `make` | runs the main benches (startup and psr) at the typical corner and prints their figures |
 | `make layout` | draws the core cells into `build/layout/` with the kit's PCells |
-| `make test` | what CI runs: the unit tests, the layout, our own LU.b and wide-metal measurement, `signoff run` of the drawn core and of the crossing rows beside the whole regulator, and the pending list |
+| `make test` | what CI runs: the unit tests, the layout, our own LU.b and wide-metal measurement, `signoff run` of the drawn core beside the whole regulator, then of the crossing rows, and the pending list |
 | `make times` | each bench's time at the typical corner, one after the other, outside CI |
 | `make rules` | our own measurement of LU.b and of the wide-metal spacing rule on the drawn GDS |
 | `make snapshot` | redraws the picture of the drawn core in `doc/core.png` |
