@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(short_conductance) i(vsup) v(xdut.gate)
 * 50 ns steps: the short current and GATE read the same as at 20 ns to five digits and the settling
-* within 0.002 points (tt and ss 0 C, both ranges, 20 pF), and 20 ns had read as 5 ns
+* within 0.002 points (tt and ss 0 C, both ranges, 20 pF), and 20 ns had read as 5 ns at tt and ff 0 C
 tran 50n 21.2u
 let iout = v(vout) * v(short_conductance) + v(vout) / @rload[resistance]
 let isupply = -i(vsup)
