@@ -34,8 +34,8 @@ rules: layout
 	$(PYTHON) -m layout.rules build/layout/*.gds
 
 # The drawn core's run leaves most cores idle (DRC, LVS, extraction, a few benches), so it runs on one
-# core beside the whole regulator, and its log follows once both have ended. With the crossings beside
-# them too, twelve runs on eight cores took longer than the three one after the other.
+# core beside the whole regulator, and its log follows once both have ended. The crossings run after
+# them: beside them as well, with two cores each for the core and the crossings, CI took longer.
 signoff: layout
 	signoff run signoff/core.toml -j 1 > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); regulator=$$?; \
