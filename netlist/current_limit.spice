@@ -6,7 +6,7 @@ XRI1 RANGE_LOW RANGE_HIGH VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps
 XRI2 RANGE_LOW RANGE_HIGH VIN VIN sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slice current in
-* All of ILIM flows in this diode, in weak inversion up to the limit, so ILIM stays under 0.35 V
+* All of ILIM flows in this diode, in weak inversion up to the limit, so ILIM stays near 0.36 V
 * at 25 uA (ss 0 C) and the slice's cascode stays saturated in a short
 XD1 ILIM ILIM VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 as=4.68p ad=3.6p ps=32.68u pd=24.48u
 * its copy onto the comparison node
@@ -14,7 +14,7 @@ XM1 COPY ILIM VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 as=4.68p ad=3.6p ps=32.68u 
 * In weak inversion the copy grows about 4% for every 0.1 V on its drain, so a cascode holds COPY at
 * ILIM's level, and PDIFF's swing of 0.2 to 1.2 V with VIN and the limit stays off the copy. Its gate
 * comes from a replica of XD1 and XMC near their current density at the threshold (0.47 uA/um):
-* the copy reads 1.09 to 1.12 of ILIM at the five corners, where a cascode on NBIAS read 0.81
+* the copy reads 1.09 to 1.13 of ILIM at the five corners, where a cascode on NBIAS read 0.81
 * (ss 0 C) to 1.04 (ff 105 C).
 XMC PDIFF VCASL COPY VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=23.36u pd=18.68u
 XSB VCASL TREF VIN VIN sg13_lv_pmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u
@@ -24,7 +24,7 @@ XB1 BMID BMID VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1
 * threshold
 * 2.5 uA from NBIAS (5 uA in a 2u/2u diode, two of its size in series, which tracks it where a
 * 1u/2u did not) into a PMOS diode, copied nine times onto PDIFF against the copy of ILIM: the clamp
-* passes 1 uA at 20.9 to 22.7 uA of ILIM over seven corners, 1.4 mA a segment, and 10 uA some
+* passes 1 uA at 20.9 to 22.9 uA of ILIM over seven corners, 1.4 mA a segment, and 10 uA some
 * 1.2 uA of ILIM later. The branch and the replica cost 3 uA while idle; the copy costs ILIM, which
 * follows the load. Wide and at L 1u, XST is near weak inversion and stays within 0.1 V of VIN until
 * the copy comes close to its current, so the clamp passes under 0.2 uA at 19.7 uA of ILIM (6 mA).

@@ -24,7 +24,7 @@ The comparison is made on the PMOS side because every uA into GATE costs VOUT ab
 range and 30 mV in the low range, and an NMOS diode at the threshold node leaked several uA at
 ff 105 C (`doc/failures/current_limit-release-and-operating-point.md`). The copy's cascode XMC takes
 its gate from a replica (XSB, XB2, XB1) of XD1 and XMC at the threshold's current density, so the copy
-reads 1.09 to 1.12 of ILIM at every corner.
+reads 1.09 to 1.13 of ILIM at every corner.
 
 Into a released short the pass device still carries the limit's current while the error amplifier is
 on its rail. A capacitor of 1.5 pF from VOUT through 10 kOhm into ILIM (XCK, XRK in pass_device) lifts
@@ -33,7 +33,7 @@ ILIM while VOUT climbs, and the clamp holds GATE until the amplifier takes over.
 | Device | Size | Why |
 |---|---|---|
 | XLS | 1u/0.13u | 1/64 of a segment |
-| XD1, XM1 | 24u/0.5u each | weak inversion, ILIM under 0.35 V at 25 uA, ss 0 C |
+| XD1, XM1 | 24u/0.5u each | weak inversion, ILIM at 0.36 V at 25 uA, ss 0 C |
 | XMT1, XMT2 | 2u/2u in series | 2.5 uA from NBIAS's 2u/2u diode |
 | XTD, XST | 4u/1u and 36u/1u | threshold of 22.5 uA at PDIFF |
 | XP, XC, XCH | 0.8u, 4u and 8u at L 0.5u | five and fifteen copies |
