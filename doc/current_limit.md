@@ -40,8 +40,8 @@ ILIM while VOUT climbs, and the clamp holds GATE until the amplifier takes over.
 | XCK, XRK | 1.5 pF, 10 kOhm | the release |
 
 The 0.36 V, and the copy's reading of 1.09 to 1.13 above, come from an operating point of the leaf
-alone with ILIM forced to 15 and 25 uA and NBIAS from 5 uA in a 2u/2u diode, at the five corners (a
-scratch deck at commit aee6b10, not kept).
+alone with NBIAS from 5 uA in a 2u/2u diode and ILIM forced to 15 uA at the five corners and to 25 uA
+at ss 0 C (a scratch deck at commit aee6b10, not kept).
 
 Idle, the threshold branch and the replica draw 3 uA, and the copy draws as much as the slice, which
 follows the load (0.16 uA at 50 uA in the high range).
