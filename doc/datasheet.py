@@ -272,10 +272,10 @@ FURTHER = [
      "200 pF, peak VOUT deviation", {}),
     ("Line transient, return edge", "transient", "line_step", "line_back_peak_mv", "mV",
      "VIN stepped back to the corner's supply in 1 us, peak VOUT deviation", {}),
-    ("Load step up, undershoot", "transient", "load_step_edges", "step_up_undershoot_mv", "mV", "0.5 to 5 mA in 100 ns, 200 pF, high range", {}),
-    ("Load step up, overshoot after the dip", "transient", "load_step_edges", "step_up_overshoot_mv", "mV", "0.5 to 5 mA in 100 ns, 200 pF, high range", {}),
-    ("Load step down, overshoot", "transient", "load_step_edges", "step_down_overshoot_mv", "mV", "5 to 0.5 mA in 100 ns, 200 pF, high range", {}),
-    ("Load step down, undershoot after the peak", "transient", "load_step_edges", "step_down_undershoot_mv", "mV", "5 to 0.5 mA in 100 ns, 200 pF, high range", {}),
+    ("Load step up, undershoot", "transient", "load_step_edges", "step_up_undershoot_mv", "mV", "50 uA to 5 mA in 100 ns, 20 and 200 pF, high range", {}),
+    ("Load step up, overshoot after the dip", "transient", "load_step_edges", "step_up_overshoot_mv", "mV", "50 uA to 5 mA in 100 ns, 20 and 200 pF, high range", {}),
+    ("Load step down, overshoot", "transient", "load_step_edges", "step_down_overshoot_mv", "mV", "5 mA to 50 uA in 100 ns, 20 and 200 pF, high range", {}),
+    ("Load step down, undershoot after the peak", "transient", "load_step_edges", "step_down_undershoot_mv", "mV", "5 mA to 50 uA in 100 ns, 20 and 200 pF, high range", {}),
     ("Start-up time, VIN ramp of 1 us", "startup", "startup_time", "startup_us", "us", "from the start of the VIN ramp until VOUT stays within 0.9 V +-2%, 5 mA, 200 pF", {"ramp": 1e-6}),
     ("Start-up time, VIN ramp of 10 us", "startup", "startup_time", "startup_us", "us", "as above", {"ramp": 1e-5}),
     ("VOUT peak at start-up, VIN ramp of 1 us", "startup", "startup_time", "vout_peak", "V", "5 mA, 200 pF", {"ramp": 1e-6}),
@@ -352,6 +352,11 @@ LOOP_SOURCE = ("Loop bench, worst over the probes at FB and GATE and over the fi
                "runs at d754753. After: the CI run of 5e15992. Now: the loop runs of the sign-off and crossing "
                "folders that this datasheet reads.")
 
+LOOP_LOAD = ("The loop bench loads VOUT with a resistor of 0.9 V over the load current, so every margin here is for a "
+             "resistive load. A constant-current load adds no conductance at VOUT and leaves less margin. The loss is "
+             "largest with slow transistors at 0 C and VIN 1.32 V at 2 to 5 mA into 20 pF, where the margin comes "
+             "close to the specification's 45 deg and misses our own 50 deg.")
+
 # load resistor of the loop bench's probe files at each load of LOOP_ROWS, and the load capacitances
 LOOP_RESISTORS = {"50 uA": 18000, "200 uA": 4500, "1 mA": 900, "2 mA": 450, "5 mA": 180}
 LOOP_CLOADS = {"20 pF": 2e-11, "200 pF": 2e-10}
@@ -408,7 +413,8 @@ PINS = [
     ("VSS", "0 V", "ground"),
     ("VOUT", "0.9 V", "output, 50 uA to 5 mA, 20 to 200 pF off-block"),
     ("VREF", "0.30 V", "reference, drives a MOS gate only"),
-    ("IBIAS", "5 uA", "bias current into an NMOS diode"),
+    ("IBIAS", "5 uA", "bias current into an NMOS diode. The rows are shown at 5 uA, and with IBIAS 20% low the PSR "
+                      "at DC row fails at ff_hot"),
     ("RANGE_HIGH", "VSS or VIN", "0 selects 50 uA to 1 mA, 1 selects 50 uA to 5 mA"),
 ]
 
@@ -709,10 +715,10 @@ def weak_points(further, quiet_note, specs):
     release = further.get("Load step down, overshoot")
     catch = further.get("Load step up, undershoot")
     if release is not None and catch is not None and release.greatest > catch.greatest:
-        sentences.append(f"The release edge of the load step is worse than the step that the specification limits: "
-                         f"VOUT overshoots by {number(release.greatest)} mV at {corner_note(release.greatest_where)} "
-                         f"when 5 mA falls to 0.5 mA, against an undershoot of {number(catch.greatest)} mV on the "
-                         "rising edge. The specification sets no limit on the overshoot.")
+        sentences.append(f"The release edge of the load step is worse than its rising edge: VOUT overshoots by "
+                         f"{number(release.greatest)} mV at {corner_note(release.greatest_where)} when 5 mA falls to "
+                         f"50 uA, against an undershoot of {number(catch.greatest)} mV when 50 uA rises to 5 mA. "
+                         "The specification sets no limit on the overshoot.")
     iq = further.get("Quiescent current, high range")
     limit = specs.get("iq_high_range", {}).get("max")
     if iq is not None and limit is not None and iq.greatest > 0.9 * limit:
@@ -961,7 +967,7 @@ def plot_loop(sources, out, plt):
 
 
 def plot_transient(sources, out, plt):
-    runs = read_runs(sources.datasheet / "transient", "load_step_edges")
+    runs = matching(read_runs(sources.datasheet / "transient", "load_step_edges"), cload=2e-10)
     figure, axes = small_figure(plt)
     for corner in ("tt", "ss_hot", "ff_cold"):
         curve = read_columns(first_run(runs, corner, "load_step.txt").folder / "load_step.txt")
@@ -1076,7 +1082,9 @@ def write(sources, out, with_plots=True):
         "",
         "The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, 0 C) and "
         "ff_hot (1.32 V, 105 C), with slow passives on the slow corners and fast passives on the fast ones. "
-        "Rows that state a supply (VIN 1.2 V for the PSR rows) hold it at every corner.",
+        "Rows that state a supply (VIN 1.2 V for the PSR rows) hold it at every corner. PSR is shown at VIN 1.2 V. "
+        "At VIN 1.08 V and 5 mA the rejection at 1 MHz fails -30 dB at every corner, because the pass device leaves "
+        "saturation.",
         "",
         "## Electrical characteristics",
         "",
@@ -1177,7 +1185,7 @@ def write(sources, out, with_plots=True):
     for paragraph in LOOP_TEXT:
         text += [paragraph, ""]
     text += [table(["Range", "Load", "Load capacitance", "Before (deg)", "After (deg)", "Now (deg)"], loop_now(sources)),
-             "", LOOP_SOURCE, ""]
+             "", LOOP_SOURCE, "", LOOP_LOAD, ""]
 
     text += ["## Weak points", ""]
     specs = read_specs(sources.config)
@@ -1215,7 +1223,7 @@ def write(sources, out, with_plots=True):
             "",
             "![Loop gain](loop.png)",
             "",
-            "Load step from 0.5 to 5 mA and back with 100 ns edges into 200 pF (`load_step_edges`).",
+            "Load step from 50 uA to 5 mA and back with 100 ns edges into 200 pF (`load_step_edges`).",
             "",
             "![Load step](load_step.png)",
             "",

@@ -334,3 +334,9 @@ or from diagnostic runs of the same day where the row says so. The crossing corn
        without them (``doc/current_limit.md``). The limit-loop bench sets its overload resistor to
        0.45 V over the short current it measures first, and the row limit_loop_pm reads 64.3 degrees
        at worst (ss_cold, high range, 20 pF, ``signoff sim`` at commit fce8b9e).
+   * - 26
+     - medium
+     - The documents left out the loop bench's resistive load, PSR at VIN 1.08 V and the IBIAS
+       accuracy, and mislabelled the load-step rows.
+     - Each is stated in the datasheet, README and crossings document.
+     - None, documents only.

@@ -1,6 +1,6 @@
 # rapsrc
 
-rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V from a noisy 1.08 to 1.32 V rail for a clock generator that sits beside a digital fabric, and carries 50 uA to 1 mA (low range) or 50 uA to 5 mA (high range) into 20 to 200 pF. The headline figure is supply rejection at 1 MHz, which comes from supply ripple cancellation in the reference buffer: a ripple amplifier senses VIN against a replica VSG (VBR) that tracks VIN up to about 10 MHz, so VIN minus VBR is a differentiated copy of the ripple, and it injects that current into the reference buffer. VBUF then moves against the ripple and pre-drives the error amplifier, so GATE follows VIN and the pass device's VSG stays put.
+rapsrc is a capless PMOS low-dropout regulator on IHP SG13G2. It makes 0.9 V from a noisy 1.08 to 1.32 V rail for a clock generator that sits beside a digital fabric, and carries 50 uA to 1 mA (low range) or 50 uA to 5 mA (high range) into 20 to 200 pF. The headline figure is supply rejection at 1 MHz. PSR is shown at VIN 1.2 V. At VIN 1.08 V and 5 mA the rejection at 1 MHz fails -30 dB at every corner, because the pass device leaves saturation. The rejection comes from supply ripple cancellation in the reference buffer: a ripple amplifier senses VIN against a replica VSG (VBR) that tracks VIN up to about 10 MHz, so VIN minus VBR is a differentiated copy of the ripple, and it injects that current into the reference buffer. VBUF then moves against the ripple and pre-drives the error amplifier, so GATE follows VIN and the pass device's VSG stays put.
 
 ```
  VREF ──► refbuf ──VBUF──► (−) error_amp ──GATE──► pass_device ──► VOUT ──┬── load
@@ -38,7 +38,7 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 | VSS | 0 V | ground |
 | VOUT | 0.9 V | output, 50 uA to 5 mA, 20 to 200 pF off-block |
 | VREF | 0.30 V | reference, drives a MOS gate only |
-| IBIAS | 5 uA | bias current into an NMOS diode |
+| IBIAS | 5 uA | bias current into an NMOS diode. The rows are shown at 5 uA, and with IBIAS 20% low the PSR at DC row fails at ff_hot |
 | RANGE_HIGH | VSS or VIN | 0 selects 50 uA to 1 mA, 1 selects 50 uA to 5 mA |
 
 ## Results
@@ -65,7 +65,7 @@ The worst loop margin is 50.93 deg in `signoff/rapsrc.toml` (ff_hot, 200 pF, low
 | Model PSR at 1 MHz against the transistors, 5 mA, Vin 1.2 V | at most 3 dB | 0.0573 dB | ff_cold cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
 | Model PSR at 1 MHz, 5 mA, Vin 1.2 V | at most -30 dB | -36.886 dB | ss_cold cload=2e-10 range_high=1 vdd=1.2 | model on the extracted core | met |
 | Vout within 2% at 50 uA in both ranges, every corner | at least 0.882, at most 0.918 V | 0.90668 V | ff_hot cload=2e-11 iload=5e-05 range_high=1 | extracted core | met |
-| Loop phase margin of at least 50 deg from 50 uA to the top of each range, 5 deg over the specification's row | at least 50 deg | 50.934 deg | ff_hot cload=2e-10 range_high=0 | extracted core | met |
+| Loop phase margin of at least 50 deg from 50 uA to the top of each range with a resistive load of 0.9 V over the load current, 5 deg over the specification's row | at least 50 deg | 50.934 deg | ff_hot cload=2e-10 range_high=0 | extracted core | met |
 | Vout within 5% while RANGE_HIGH changes under 1 mA | at least 0.855, at most 0.945 V | 0.86045 V | ff_hot cload=2e-10 | extracted core | met |
 | Vout stays below 0.99 V when IBIAS arrives 20 us after VIN | at most 0.99 V | 0.89945 V | ss_cold cload=2e-10 ibias_delay=2e-05 range_high=1 | extracted core | met |
 | Vout stays below 0.99 V when VREF arrives 20 us after VIN | at most 0.99 V | 0.89999 V | ff_cold cload=2e-10 range_high=1 vref_delay=2e-05 | extracted core | met |
@@ -103,7 +103,7 @@ The crossing rows of `signoff/crossings.toml` (sb_hot, fw_cold, fw_hot, ss_cold_
 | PSR at 1 MHz with process and passives crossed, 5 mA, Vin 1.2 V | at most -30 dB | -33.505 dB | sb_hot cload=2e-10 range_high=1 vdd=1.2 |
 | PSR at DC with process and passives crossed, 5 mA, Vin 1.2 V | at most -50 dB | -59.551 dB | ff_hot_lv cload=2e-11 range_high=1 vdd=1.2 |
 | Loop phase margin from 50 uA to the top of each range, process and passives crossed | at least 45 deg | 52.328 deg | ss_cold_hv cload=2e-11 range_high=1 |
-| Loop phase margin of at least 50 deg from 50 uA to the top of each range, process and passives crossed | at least 50 deg | 52.328 deg | ss_cold_hv cload=2e-11 range_high=1 |
+| Loop phase margin of at least 50 deg from 50 uA to the top of each range with a resistive load, process and passives crossed | at least 50 deg | 52.328 deg | ss_cold_hv cload=2e-11 range_high=1 |
 | Vout within 2% at 50 uA in both ranges, process and passives crossed | at least 0.882, at most 0.918 V | 0.90635 V | sb_hot cload=2e-11 iload=5e-05 range_high=1 |
 | PSR at 1 MHz at 50 uA, 200 uA and 1 mA in the low range, process and passives crossed, Vin 1.2 V | at most -30 dB | -31.303 dB | fw_hot cload=2e-10 iload=0.0002 range_high=0 vdd=1.2 |
 | PSR at 1 MHz at 50 uA and 1 mA in the high range, process and passives crossed, Vin 1.2 V | at most -30 dB | -35.084 dB | sb_hot cload=2e-10 iload=5e-05 range_high=1 vdd=1.2 |

@@ -41,7 +41,7 @@ The adaptive buffer bias has rows of its own: PSR at 1 MHz at 50 uA, 200 uA and 
 | fw_cold | -37.7 | -46.6 | 0.0027 | 2.80 |
 | fw_hot | -31.1 | -47.8 | 0.0050 | 6.76 |
 
-Every locked row and every row of our own that these benches carry is met at every crossing, and the loop keeps our own 50 degrees at each. The sweep prints five misses, all of psr_1mhz_typ, the stretch row of the typical corner, which the sweep judges at every crossing. The closest cases are PSR at 1 MHz in the low range at fw_hot and ff_hot_lv (-31.1 and -31.6 dB), the buffer's margin at fw_cold (50.5 degrees), the loop margin at ss_cold_hv (52.5 degrees, 20 pF in the high range) and PSR at 1 MHz at sb_hot (-34.2 dB, 14.7 dB below the quiet path). The VBR corner falls to 7.09 MHz at fw_hot, under the 8 MHz that the plan budgets for it (on the pending list, with 6.78 MHz at ss_hot). The sweep before the adaptive bias (commit 5e15992) gave -36.3 dB at sb_hot, 50.4 degrees at ss_cold_hv and 7.80 MHz at fw_hot.
+Every locked row and every row of our own that these benches carry is met at every crossing, and the loop keeps our own 50 degrees at each with the loop bench's load, a resistor of 0.9 V over the load current. A constant-current load adds no conductance at VOUT and leaves less margin. The loss is largest with slow transistors at 0 C and VIN 1.32 V (ss_cold_hv) at 2 to 5 mA into 20 pF, where the margin comes close to the specification's 45 degrees and misses our own 50 degrees. The sweep prints five misses, all of psr_1mhz_typ, the stretch row of the typical corner, which the sweep judges at every crossing. The closest cases are PSR at 1 MHz in the low range at fw_hot and ff_hot_lv (-31.1 and -31.6 dB), the buffer's margin at fw_cold (50.5 degrees), the loop margin at ss_cold_hv (52.5 degrees, 20 pF in the high range) and PSR at 1 MHz at sb_hot (-34.2 dB, 14.7 dB below the quiet path). The VBR corner falls to 7.09 MHz at fw_hot, under the 8 MHz that the plan budgets for it (on the pending list, with 6.78 MHz at ss_hot). The sweep before the adaptive bias (commit 5e15992) gave -36.3 dB at sb_hot, 50.4 degrees at ss_cold_hv and 7.80 MHz at fw_hot.
 
 An earlier sweep of the same kind, before the ripple amplifier was rebuilt, missed PSR at 1 MHz at sb_hot (-30.0 dB with 200 pF). Its cause and fix are in `doc/failures/ripple_amp-tracking.md`, which also holds PSR and the quiet path at every crossing before and after.
 
