@@ -29,7 +29,7 @@ The design has no clocked logic, so there is no SystemVerilog, no OpenROAD flow 
 | Load capacitance | 20 |  | 200 | pF |
 | Junction temperature | 0 | 27 | 105 | C |
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 105 C), with slow passives on the slow corners and fast passives on the fast ones. Rows that state a supply (VIN 1.2 V for the PSR rows) hold it at every corner. PSR is shown at VIN 1.2 V. At VIN 1.08 V and 5 mA the rejection at 1 MHz fails -30 dB at every corner, because the pass device leaves saturation.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 105 C), with slow passives on the slow corners and fast passives on the fast ones. Rows that state a supply (VIN 1.2 V for the PSR rows) hold it at every corner. At VIN 1.08 V and 5 mA the rejection at 1 MHz fails -30 dB at every corner, because the pass device leaves saturation.
 
 ## Electrical characteristics
 
